@@ -1,0 +1,83 @@
+* vicinal-quad top bench: calibration then eight measured periods
+
+* includes
+.include ../spice/vicinal_quad.spice
+.include ../spice/quad_core.spice
+.include ../spice/dly_tune.spice
+.include ../spice/pi_quad.spice
+.include ../spice/pd.spice
+.include ../build/sch/inbuf.spice
+.include ../build/sch/keeper.spice
+.include ../build/sch/dly_stage.spice
+.include ../build/sch/tap_inv.spice
+.include ../build/sch/dly_fine.spice
+.include ../build/sch/pi.spice
+.include ../build/sch/saff.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* parameters
+.param period={1/fclk}
+.param edge=100p
+.param t_release=20n
+.param t_stop={t_release + 34*5n + 12*period}
+.csparam t_stop={t_stop}
+
+* supplies
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
+vload vload 0 {vdd}
+
+* input clock: 50 % duty, 100 ps edges, 200 ohm and 30 fF at each pin
+vclkp clk_p_src 0 pwl(0 0 {edge} {vdd} {period/2} {vdd} {period/2+edge} 0 {period} 0) r=0
+vclkn clk_n_src 0 pwl(0 {vdd} {edge} 0 {period/2} 0 {period/2+edge} {vdd} {period} {vdd}) r=0
+rclkp clk_p_src clk_p 200
+rclkn clk_n_src clk_n 200
+cclkp clk_p 0 30f
+cclkn clk_n 0 30f
+
+* calibration clock, reset and enable
+vcal cal_clk 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+vrst rst_n 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
+ven en 0 {vdd}
+
+* DUT
+xvq clk_p clk_n en cal_clk rst_n ck0 ck90 ck180 ck270 cal_done cal_err avdd 0 dvdd 0 vicinal_quad
+
+* loads: four flip-flop clock pins on their own supply and 20 fF per output
+.subckt ck_load ck vload
+xf1 ck 0 0 0 vload vload q1 sky130_fd_sc_hd__dfxtp_1
+xf2 ck 0 0 0 vload vload q2 sky130_fd_sc_hd__dfxtp_1
+xf3 ck 0 0 0 vload vload q3 sky130_fd_sc_hd__dfxtp_1
+xf4 ck 0 0 0 vload vload q4 sky130_fd_sc_hd__dfxtp_1
+cw ck 0 20f
+.ends ck_load
+xl0 ck0 vload ck_load
+xl90 ck90 vload ck_load
+xl180 ck180 vload ck_load
+xl270 ck270 vload ck_load
+
+* measures (vq.measure reads top.txt)
+.save v(clk_p) v(rst_n) v(cal_done) v(cal_err) v(ck0) v(ck90) v(ck180) v(ck270) v(avdd)
++ v(xvq.xcore.a) v(xvq.xcore.b) v(xvq.xcore.d) v(xvq.xcore.n0) i(vavdd) i(vdvdd)
++ v(xvq.tap3) v(xvq.tap2) v(xvq.tap1) v(xvq.cap5) v(xvq.cap4) v(xvq.cap3) v(xvq.cap2) v(xvq.cap1) v(xvq.cap0)
+
+* control
+.control
+set num_threads=1
+tran 2p $&t_stop 0 10p
+set wr_singlescale
+set wr_vecnames
+let a = v(xvq.xcore.a)
+let b = v(xvq.xcore.b)
+let d = v(xvq.xcore.d)
+let n0 = v(xvq.xcore.n0)
+let isupply = i(vavdd) + i(vdvdd)
+wrdata top.txt v(clk_p) v(rst_n) v(cal_done) v(cal_err) v(ck0) v(ck90) v(ck180) v(ck270) v(avdd) a b d n0 isupply
+let last = length(v(ck0)) - 1
+let half = v(avdd)[last] / 2
+let code = (v(xvq.cap5)[last] gt half)*32 + (v(xvq.cap4)[last] gt half)*16 + (v(xvq.cap3)[last] gt half)*8 + (v(xvq.cap2)[last] gt half)*4 + (v(xvq.cap1)[last] gt half)*2 + (v(xvq.cap0)[last] gt half)
+let tap = (v(xvq.tap3)[last] gt half)*3 + (v(xvq.tap2)[last] gt half)*2 + (v(xvq.tap1)[last] gt half)
+echo "lock_code = $&code"
+echo "lock_tap = $&tap"
+.endc
+.end

@@ -1,0 +1,49 @@
+* vicinal_quad: quadrature clock generator, top level
+*
+* The calibration logic runs through d_cosim (Icarus); its outputs reach the analog core
+* through transistor-level sky130_fd_sc_hd buffers on dvdd. Bridge delays: 10 ps into the
+* logic, 50 ps through it, 100 ps edges out of it (a standard cell's), all set here.
+
+.subckt vicinal_quad clk_p clk_n en cal_clk rst_n ck0 ck90 ck180 ck270 cal_done cal_err
++ avdd avss dvdd dvss
+
+xcore clk_p clk_n en pd_en tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
++ ck0 ck90 ck180 ck270 early late ref_div avdd avss dvdd dvss quad_core
+
+* calibration logic (d_cosim) and its bridges
+aadc [cal_clk rst_n en early late ref_div] [d_clk d_rst_n d_en d_early d_late d_ref] adc_logic
+.model adc_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+afsm [d_clk d_rst_n d_en d_early d_late d_ref]
++ [d_tap3 d_tap2 d_tap1 d_cap5 d_cap4 d_cap3 d_cap2 d_cap1 d_cap0 d_pd_en d_done d_err] cal_fsm_cosim
+.model cal_fsm_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"] delay=50p
+adac [d_tap3 d_tap2 d_tap1 d_cap5 d_cap4 d_cap3 d_cap2 d_cap1 d_cap0 d_pd_en d_done d_err]
++ [l_tap3 l_tap2 l_tap1 l_cap5 l_cap4 l_cap3 l_cap2 l_cap1 l_cap0 l_pd_en l_done l_err] dac_logic
+.model dac_logic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1e-15
+
+* code and flag buffers
+xbt3 l_tap3 dvss dvss dvdd dvdd tap3 sky130_fd_sc_hd__buf_2
+xbt2 l_tap2 dvss dvss dvdd dvdd tap2 sky130_fd_sc_hd__buf_2
+xbt1 l_tap1 dvss dvss dvdd dvdd tap1 sky130_fd_sc_hd__buf_2
+xbc5 l_cap5 dvss dvss dvdd dvdd cap5 sky130_fd_sc_hd__buf_2
+xbc4 l_cap4 dvss dvss dvdd dvdd cap4 sky130_fd_sc_hd__buf_2
+xbc3 l_cap3 dvss dvss dvdd dvdd cap3 sky130_fd_sc_hd__buf_2
+xbc2 l_cap2 dvss dvss dvdd dvdd cap2 sky130_fd_sc_hd__buf_2
+xbc1 l_cap1 dvss dvss dvdd dvdd cap1 sky130_fd_sc_hd__buf_2
+xbc0 l_cap0 dvss dvss dvdd dvdd cap0 sky130_fd_sc_hd__buf_2
+xbpd l_pd_en dvss dvss dvdd dvdd pd_en sky130_fd_sc_hd__buf_2
+xbdone l_done dvss dvss dvdd dvdd cal_done sky130_fd_sc_hd__buf_2
+xberr l_err dvss dvss dvdd dvdd cal_err sky130_fd_sc_hd__buf_2
+
+* code bus wiring to both elements
+cw_tap3 tap3 dvss 8f
+cw_tap2 tap2 dvss 8f
+cw_tap1 tap1 dvss 8f
+cw_cap5 cap5 dvss 8f
+cw_cap4 cap4 dvss 8f
+cw_cap3 cap3 dvss 8f
+cw_cap2 cap2 dvss 8f
+cw_cap1 cap1 dvss 8f
+cw_cap0 cap0 dvss 8f
+cw_pd_en pd_en dvss 6f
+
+.ends vicinal_quad

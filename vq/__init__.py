@@ -1,0 +1,1 @@
+"""vicinal-quad support code: measurements, corners and bench helpers."""

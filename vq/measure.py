@@ -1,0 +1,297 @@
+"""Phase, duty-cycle, current and lock measurements on ngspice waveforms.
+
+Waveforms come from ngspice's wrdata with wr_singlescale and wr_vecnames set: one header line
+of names, then one row per time point with the time first. Every measurement raises
+MeasureError when its input is missing, garbled or too short, so that a bench with a broken
+waveform prints no figure.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The waveform cannot give the figure asked for."""
+
+
+# waveform files
+
+def read_wrdata(path):
+    """Read a wrdata file into a dict of numpy arrays keyed by vector name ('time' first)."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no waveform")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path} has rows of unequal length")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} has a value that is not a number") from error
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} has a value that is not finite")
+    names = [name.lower() for name in header]
+    names[0] = "time"
+    waves = {name: data[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(waves["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return waves
+
+
+def wave(waves, name):
+    """One vector of a waveform dict, by ngspice's name (v(x) and x both accepted)."""
+    for key in (name.lower(), f"v({name.lower()})"):
+        if key in waves:
+            return waves[key]
+    raise MeasureError(f"no vector {name} in the waveform (have {', '.join(waves)})")
+
+
+# edges
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level, rising or falling, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("a waveform needs at least two points of time and value")
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def period(edges):
+    """Mean spacing of a train of edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("fewer than two edges: no period")
+    return float(np.mean(np.diff(edges)))
+
+
+def delays_after(reference, later, span):
+    """For each reference edge, the delay to the first later edge within span after it."""
+    reference = np.asarray(reference, dtype=float)
+    later = np.asarray(later, dtype=float)
+    delays = []
+    for edge in reference:
+        following = later[(later >= edge) & (later < edge + span)]
+        if following.size:
+            delays.append(following[0] - edge)
+    if not delays:
+        raise MeasureError("no edge follows the reference within one period")
+    return np.array(delays)
+
+
+# figures
+
+def phase_error_deg(time, i_wave, q_wave, level, clock_period):
+    """Worst |I-to-Q rising-edge delay minus a quarter period| in degrees, with its sign.
+
+    Returns (worst_abs, signed) where signed is the error of the period whose magnitude is
+    largest (positive: Q late).
+    """
+    i_edges = crossings(time, i_wave, level, rising=True)
+    q_edges = crossings(time, q_wave, level, rising=True)
+    if i_edges.size < 2 or q_edges.size < 2:
+        raise MeasureError("I or Q has fewer than two rising edges")
+    delays = delays_after(i_edges, q_edges, clock_period)
+    errors = (delays - clock_period / 4.0) / clock_period * 360.0
+    worst = int(np.argmax(np.abs(errors)))
+    return float(abs(errors[worst])), float(errors[worst])
+
+
+def duty_cycle_pct(time, value, level):
+    """Mean duty cycle in percent over the whole periods of the waveform (rising to rising)."""
+    rises = crossings(time, value, level, rising=True)
+    falls = crossings(time, value, level, rising=False)
+    if rises.size < 2:
+        raise MeasureError("fewer than two rising edges: no duty cycle")
+    highs = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise MeasureError("a period without exactly one falling edge")
+        highs.append((inside[0] - start) / (stop - start))
+    return 100.0 * float(np.mean(highs))
+
+
+def average_current_ma(time, current, start, stop):
+    """Mean of a supply current between start and stop (trapezoids), in mA, sign as given."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("the averaging window lies outside the waveform")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, current)
+    charge = float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2.0)
+    return 1e3 * charge / (stop - start)
+
+
+def full_swing(value, vdd, fraction=0.1):
+    """True when a waveform reaches within fraction x vdd of both rails."""
+    return float(np.min(value)) < fraction * vdd and float(np.max(value)) > (1 - fraction) * vdd
+
+
+def quadrature_ok(time, outputs, vdd, clock_period, tolerance_deg=22.5):
+    """The main function: four outputs rail to rail at the clock's period, in the order
+    0-90-180-270, each step within 90 +- tolerance degrees. Returns (ok, reasons)."""
+    reasons = []
+    level = vdd / 2.0
+    edges = []
+    for name, value in outputs:
+        if not full_swing(value, vdd):
+            reasons.append(f"{name} is not rail to rail")
+        rises = crossings(time, value, level, rising=True)
+        if rises.size < 2:
+            reasons.append(f"{name} does not toggle")
+            edges.append(None)
+            continue
+        measured = period(rises)
+        if abs(measured - clock_period) > 0.01 * clock_period:
+            reasons.append(f"{name} period {measured * 1e12:.1f} ps, clock {clock_period * 1e12:.1f} ps")
+        edges.append(rises)
+    if reasons:
+        return False, reasons
+    for (name, _), first, second in zip(outputs, edges, edges[1:] + edges[:1]):
+        steps = delays_after(first, second, clock_period) / clock_period * 360.0
+        if np.any(np.abs(steps - 90.0) > tolerance_deg):
+            reasons.append(f"step after {name} is {steps.min():.1f} to {steps.max():.1f} deg")
+    return not reasons, reasons
+
+
+def lock_cycles(time, reset_n, done, vdd, cal_period):
+    """Calibration clocks from the release of reset to the rise of done."""
+    releases = crossings(time, reset_n, vdd / 2.0, rising=True)
+    locks = crossings(time, done, vdd / 2.0, rising=True)
+    if releases.size != 1:
+        raise MeasureError(f"reset is released {releases.size} times, expected once")
+    locks = locks[locks > releases[0]]
+    if locks.size == 0:
+        return math.inf
+    return float((locks[0] - releases[0]) / cal_period)
+
+
+def residue_valid(time, replica, inverted_clock, first_tap, fine_tap, level, clock_period):
+    """Lock validity of the delay line: |D - N0| within half of B - A, edge by edge.
+
+    Returns (valid, worst residue over allowed residue)."""
+    d_edges = crossings(time, replica, level, rising=True)
+    n_edges = crossings(time, inverted_clock, level, rising=True)
+    a_edges = crossings(time, first_tap, level, rising=True)
+    b_edges = crossings(time, fine_tap, level, rising=True)
+    fine = float(np.mean(delays_after(a_edges, b_edges, clock_period / 2.0)))
+    residues = []
+    for edge in n_edges:
+        nearest = d_edges[np.argmin(np.abs(d_edges - edge))] if d_edges.size else None
+        if nearest is None:
+            raise MeasureError("the replica has no rising edge")
+        residues.append(nearest - edge)
+    worst = float(np.max(np.abs(residues)))
+    ratio = worst / (fine / 2.0)
+    return ratio < 1.0, ratio
+
+
+# benches
+
+def _printed(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def top_figures(path, cal_period=5e-9, settle_periods=2):
+    """Figures of the top bench from its waveform file."""
+    waves = read_wrdata(path)
+    time = waves["time"]
+    vdd = float(np.median(wave(waves, "avdd")))
+    clock = crossings(time, wave(waves, "clk_p"), vdd / 2.0, rising=True)
+    clock_period = period(clock)
+
+    done = wave(waves, "cal_done")
+    lock = lock_cycles(time, wave(waves, "rst_n"), done, vdd, cal_period)
+    locked = math.isfinite(lock)
+    start = time[0]
+    if locked:
+        done_at = crossings(time, done, vdd / 2.0, rising=True)[-1]
+        start = done_at + settle_periods * clock_period
+    window = time >= start
+    if np.count_nonzero(window) < 10 or time[-1] - start < 4 * clock_period:
+        raise MeasureError("fewer than four clock periods after lock")
+    t = time[window]
+    outputs = [(name, wave(waves, name)[window]) for name in ("ck0", "ck90", "ck180", "ck270")]
+
+    ok, reasons = quadrature_ok(t, outputs, vdd, clock_period)
+    for reason in reasons:
+        print(f"note: {reason}")
+    error, signed = phase_error_deg(t, outputs[0][1], outputs[1][1], vdd / 2.0, clock_period)
+    duty_i = duty_cycle_pct(t, outputs[0][1], vdd / 2.0)
+    duty_q = duty_cycle_pct(t, outputs[1][1], vdd / 2.0)
+    whole = int((t[-1] - t[0]) / clock_period)
+    stop = t[-1]
+    current = -average_current_ma(time, wave(waves, "isupply"), stop - whole * clock_period, stop)
+    err = float(wave(waves, "cal_err")[-1]) > vdd / 2.0
+    valid, ratio = residue_valid(t, wave(waves, "d")[window], wave(waves, "n0")[window],
+                                 wave(waves, "a")[window], wave(waves, "b")[window],
+                                 vdd / 2.0, clock_period)
+
+    _printed("quad_ok", 1 if (ok and locked and not err) else 0)
+    _printed("phase_err_deg", error)
+    _printed("phase_err_signed_deg", signed)
+    _printed("duty_i_pct", duty_i)
+    _printed("duty_q_pct", duty_q)
+    _printed("lock_cycles", lock if locked else 999)
+    _printed("code_valid", 1 if (locked and not err and valid) else 0)
+    _printed("residue_ratio", ratio)
+    _printed("idd_ma", current)
+
+
+def pwrdn_figures(path, window=20e-9):
+    """Supply current with en low over the last window before en rises (ipd), and with en high
+    and the clock still stopped over the last window of the transient (istop), in uA."""
+    waves = read_wrdata(path)
+    time = waves["time"]
+    vdd = float(np.median(wave(waves, "avdd")))
+    rises = crossings(time, wave(waves, "en"), vdd / 2.0, rising=True)
+    if rises.size != 1:
+        raise MeasureError(f"en rises {rises.size} times, expected once")
+    enabled = rises[0]
+    if enabled - time[0] < window or time[-1] - enabled < 2 * window:
+        raise MeasureError("the transient is too short for two averaging windows")
+    current = wave(waves, "isupply")
+    ipd = -average_current_ma(time, current, enabled - window, enabled) * 1e3
+    istop = -average_current_ma(time, current, time[-1] - window, time[-1]) * 1e3
+    _printed("ipd_ua", ipd)
+    _printed("istop_ua", istop)
+
+
+def main(argv):
+    """python3 -m vq.measure top|pwrdn [FILE]: a relative FILE is taken in $SIGNOFF_DIR."""
+    if len(argv) not in (1, 2) or argv[0] not in ("top", "pwrdn"):
+        print("usage: python3 -m vq.measure top|pwrdn [WAVEFORM_FILE]", file=sys.stderr)
+        return 2
+    path = Path(argv[1] if len(argv) == 2 else f"{argv[0]}.txt")
+    if not path.is_absolute():
+        path = Path(os.environ.get("SIGNOFF_DIR", ".")) / path
+    try:
+        if argv[0] == "top":
+            top_figures(path)
+        else:
+            pwrdn_figures(path)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,28 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=primitive
+format="@name @pinlist keeper"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -40 40 -40 {}
+L 4 40 -40 40 40 {}
+L 4 40 40 -40 40 {}
+L 4 -40 40 -40 -40 {}
+L 4 -60 -20 -40 -20 {}
+L 4 40 -20 60 -20 {}
+L 4 40 20 60 20 {}
+L 4 0 -60 0 -40 {}
+L 4 0 40 0 60 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=en dir=in}
+B 5 57.5 -22.5 62.5 -17.5 {name=a dir=inout}
+B 5 57.5 17.5 62.5 22.5 {name=b dir=inout}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+T {@symname} -30 -6 0 0 0.2 0.2 {}
+T {@name} 45 -55 0 0 0.2 0.2 {}
+T {en} -37 -26 0 0 0.15 0.15 {}
+T {a} 30 -26 0 0 0.15 0.15 {}
+T {b} 30 14 0 0 0.15 0.15 {}
