@@ -20,8 +20,8 @@ sys.path.insert(0, str(ROOT))
 from vq import measure  # noqa: E402
 
 # Typical lock code at 0.8 GHz (tap, code): from the top bench at tt, 0.8 GHz (lock_tap, lock_code)
-LOCK_TAP = 3
-LOCK_CODE = 6
+LOCK_TAP = 2
+LOCK_CODE = 2
 
 PARENTS = ["quad_core.spice", "dly_tune.spice", "pi_quad.spice", "pd.spice"]
 STDCELLS = "{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

@@ -30,19 +30,19 @@
 .csparam high={0.6*vdd}
 .csparam half={0.5*vdd}
 
-* running circuit for the slew rates: code held at tap 3, code 6 (the typical lock at 0.8 GHz)
+* running circuit for the slew rates: code held at tap 2, code 2 (the typical lock at 0.8 GHz)
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 vload vload 0 {vdd}
 ven en 0 {vdd}
 vpd pd_en 0 0
-vt3 tap3 0 {vdd}
-vt2 tap2 0 0
+vt3 tap3 0 0
+vt2 tap2 0 {vdd}
 vt1 tap1 0 0
 vc5 cap5 0 0
 vc4 cap4 0 0
 vc3 cap3 0 0
-vc2 cap2 0 {vdd}
+vc2 cap2 0 0
 vc1 cap1 0 {vdd}
 vc0 cap0 0 0
 vclkp clk_p_src 0 pwl(0 0 {edge} {vdd} {period/2} {vdd} {period/2+edge} 0 {period} 0) r=0
@@ -65,17 +65,22 @@ xl90 ck90 vload ck_load
 xl180 ck180 vload ck_load
 xl270 ck270 vload ck_load
 
-* noise copies, each input at its trip point and each output with its next stage
-vnin_fine nin_fine 0 0.9
+* noise copies, each input at its trip point and each output with its next stage; the trip
+* points come from self-biased copies (input tied to output) at the operating point
+vnin_fine nin_fine 0 dc 0.9 ac 1
 xn_fine nin_fine nin_fine 0 nout_fine nout_fine_b avdd 0 dly_fine
 xn_fine_load nout_fine nl_fine cap5 cap4 cap3 cap2 cap1 cap0 avdd 0 dly_stage
-vnin_stage nin_stage 0 0.9
+xt_fine trip_fine trip_fine_b 0 trip_fine trip_fine_b avdd 0 dly_fine
+vnin_stage nin_stage 0 dc 0.9 ac 1
 xn_stage nin_stage nout_stage cap5 cap4 cap3 cap2 cap1 cap0 avdd 0 dly_stage
 xn_stage_load nout_stage nl_stage cap5 cap4 cap3 cap2 cap1 cap0 avdd 0 dly_stage
-vnin_tap nin_tap 0 0.9
+xt_stage trip_stage trip_stage cap5 cap4 cap3 cap2 cap1 cap0 avdd 0 dly_stage
+vnin_tap nin_tap 0 dc 0.9 ac 1
 xn_tap nin_tap nout_tap avdd 0 avdd 0 tap_inv
 xn_tap_load nout_tap nout_tap nout_tap_b nl_tap nl_tap_b avdd 0 dly_fine
-vnin_pi nin_pi 0 0.9
+xt_tap trip_tap trip_tap avdd 0 avdd 0 tap_inv
+* the interpolator does not invert: its trip point is found by a short sweep of its own copy
+vnin_pi nin_pi 0 dc 0.9 ac 1
 xn_pi nin_pi nin_pi avdd nout_pi avdd 0 pi
 xl_pi nout_pi vload ck_load
 
@@ -104,37 +109,38 @@ let sr_stage = (high - low) / (abs(hi_s1 - lo_s1) + abs(hi_s2 - lo_s2) + abs(hi_
 let sr_tap = (high - low) / abs(hi_a - lo_a)
 let sr_df = (high - low) / abs(hi_b - lo_b)
 let sr_pi = (high - low) / abs(hi_ck - lo_ck)
-
-* trip points
-dc vnin_fine 0 $&half 1m
-meas dc trip_fine when v(nout_fine)=$&half
-dc vnin_stage 0 $&half 1m
-meas dc trip_stage when v(nout_stage)=$&half
-* a tap inverter trips near the middle of its range; sweep the full supply
-let top = 2 * half
-dc vnin_tap 0 $&top 1m
-meas dc trip_tap when v(nout_tap)=$&half
-dc vnin_pi 0 $&top 1m
-meas dc trip_pi when v(nout_pi)=$&half
-
-* integrated output noise at each trip point (V rms), then the figures for vq.noise
-alter vnin_fine dc = $&trip_fine
-noise v(nout_fine) vnin_fine dec 10 1e6 1e11
-echo "vn_fine = $&onoise_total"
-alter vnin_stage dc = $&trip_stage
-noise v(nout_stage) vnin_stage dec 10 1e6 1e11
-echo "vn_stage = $&onoise_total"
-alter vnin_tap dc = $&trip_tap
-noise v(nout_tap) vnin_tap dec 10 1e6 1e11
-echo "vn_tap = $&onoise_total"
-alter vnin_pi dc = $&trip_pi
-noise v(nout_pi) vnin_pi dec 10 1e6 1e11
-echo "vn_pi = $&onoise_total"
 echo "sr_fine = $&sr_fine"
 echo "sr_stage = $&sr_stage"
 echo "sr_tap = $&sr_tap"
 echo "sr_df = $&sr_df"
 echo "sr_pi = $&sr_pi"
+
+* trip points
+op
+set trip_fine = "$&v(trip_fine)"
+set trip_stage = "$&v(trip_stage)"
+set trip_tap = "$&v(trip_tap)"
+dc vnin_pi 0.3 1.5 5m
+meas dc trip_pi_dc when v(nout_pi)=$&half
+set trip_pi = "$&trip_pi_dc"
+echo "trip_fine_v = $trip_fine"
+echo "trip_stage_v = $trip_stage"
+echo "trip_tap_v = $trip_tap"
+echo "trip_pi_v = $trip_pi"
+
+* integrated output noise at each trip point (V rms), then the figures for vq.noise
+alter vnin_fine dc = $trip_fine
+noise v(nout_fine) vnin_fine dec 10 1e6 1e11
+echo "vn_fine = $&onoise_total"
+alter vnin_stage dc = $trip_stage
+noise v(nout_stage) vnin_stage dec 10 1e6 1e11
+echo "vn_stage = $&onoise_total"
+alter vnin_tap dc = $trip_tap
+noise v(nout_tap) vnin_tap dec 10 1e6 1e11
+echo "vn_tap = $&onoise_total"
+alter vnin_pi dc = $trip_pi
+noise v(nout_pi) vnin_pi dec 10 1e6 1e11
+echo "vn_pi = $&onoise_total"
 echo "noise_fclk = $&fclk"
 .endc
 .end

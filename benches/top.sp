@@ -18,8 +18,8 @@
 * parameters
 .param period={1/fclk}
 .param edge=100p
-.param t_release=20n
-.param t_stop={t_release + 34*5n + 12*period}
+.param t_release=5n
+.param t_stop={t_release + 32*5n + 10*period + 1n}
 .csparam t_stop={t_stop}
 
 * supplies

@@ -22,9 +22,12 @@ xpi a ab b bb c cb n0 p0 en ck0 ck90 ck180 ck270 avdd avss pi_quad
 * phase detector
 xpd d db n0 p0 pd_en early late avdd avss pd
 
-* dummy loads: B carries the detector's input, D carries DT2's and the interpolators' inputs.
+* dummy loads: B carries the detector's input gate, D carries DT2's and the interpolators' inputs.
 * The dummy interpolators take D on their b input, the branch that stays on, like B's and N0's.
-xpd_dummy b bb avss avss pd_en early_dummy late_dummy avdd avss pd
+xload_b b pd_en avss avss avdd avdd load_b_n sky130_fd_sc_hd__nand2_2
+xload_b_inv load_b_n avss avss avdd avdd load_b_g sky130_fd_sc_hd__inv_8
+xload_bb bb pd_en avss avss avdd avdd load_bb_n sky130_fd_sc_hd__nand2_2
+xload_bb_inv load_bb_n avss avss avdd avdd load_bb_g sky130_fd_sc_hd__inv_8
 xstage_dummy_p d stage_dummy_p avss avss avss avss avss avss avdd avss dly_stage
 xstage_dummy_n db stage_dummy_n avss avss avss avss avss avss avdd avss dly_stage
 xpi_dummy_p avss d avss pi_dummy_p avdd avss pi

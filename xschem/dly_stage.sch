@@ -7,16 +7,20 @@ E {}
 T {Inverter into a binary bank of 1 x 1 um MIM units (2.6 fF each at typical).
 Each bit's bottom plates go to vss through its own NMOS.} -420 -560 0 0 0.25 0.25 {}
 T {driver: the R of the RC,
-2.5 ps a unit at tt} -60 -260 0 0 0.25 0.25 {}
+2.5 ps a unit at tt;
+two fingers share the
+drain on out} -60 -260 0 0 0.25 0.25 {}
 T {1 unit} 140 -260 0 0 0.25 0.25 {}
 T {2 units} 300 -260 0 0 0.25 0.25 {}
 T {4 units} 460 -260 0 0 0.25 0.25 {}
 T {8 units} 620 -260 0 0 0.25 0.25 {}
 T {16 units} 780 -260 0 0 0.25 0.25 {}
 T {32 units} 940 -260 0 0 0.25 0.25 {}
-T {Switch W/L doubles with the bit (0.42/0.6 for bit 0), so that every unit sees
-the same switch RC. A unit gets a quarter of a minimum switch, because the
-off switches' drains load out; the series R stays far below the driver's.} 120 -100 0 0 0.25 0.25 {}
+T {Switch width per unit is about 0.1 um, with long L on bits 0 and 1 where 0.42 um is the
+narrowest switch. Bit 2 is widened to 0.5 and bits 4 and 5 narrowed to 1.4 and 2.8 because
+narrow switches are weaker than their W/L: this evens the bit weights at ss_hot, where the
+switch RC is closest to the edge time, and keeps every step positive at ff.
+Off switches load out through their drains, so none is wider than needed.} 120 -100 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -440 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -400 0 0 {name=p2 lab=out}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=cap5}
@@ -27,7 +31,7 @@ C {ipin.sym} -400 -200 0 0 {name=p7 lab=cap1}
 C {ipin.sym} -400 -160 0 0 {name=p8 lab=cap0}
 C {iopin.sym} -400 -120 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=MP W=7.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=MP W=7.2 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -35,7 +39,7 @@ C {lab_pin.sym} -80 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -120 -300 0 0 {name=l2 lab=in}
 C {lab_pin.sym} -80 -300 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -80 -270 0 1 {name=l4 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -160 0 0 {name=MN W=3.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -100 -160 0 0 {name=MN W=3.6 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -68,7 +72,7 @@ C {lab_pin.sym} 280 -130 0 1 {name=l20 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -300 0 0 {name=C2[3:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 440 -330 0 1 {name=l21 lab=out}
 C {lab_pin.sym} 440 -270 0 1 {name=l22 lab=plate2}
-C {sky130_fd_pr/nfet_01v8.sym} 420 -160 0 0 {name=MS2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 420 -160 0 0 {name=MS2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -90,7 +94,7 @@ C {lab_pin.sym} 600 -130 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -300 0 0 {name=C4[15:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 760 -330 0 1 {name=l33 lab=out}
 C {lab_pin.sym} 760 -270 0 1 {name=l34 lab=plate4}
-C {sky130_fd_pr/nfet_01v8.sym} 740 -160 0 0 {name=MS4 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 740 -160 0 0 {name=MS4 W=1.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -101,7 +105,7 @@ C {lab_pin.sym} 760 -130 0 1 {name=l38 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -300 0 0 {name=C5[31:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l39 lab=out}
 C {lab_pin.sym} 920 -270 0 1 {name=l40 lab=plate5}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -160 0 0 {name=MS5 W=3.36 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 -160 0 0 {name=MS5 W=2.8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

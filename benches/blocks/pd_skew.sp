@@ -8,9 +8,9 @@
 * options
 .option method=gear reltol=1e-4
 
-* parameters: D runs at a period longer by skew_step, so the skew D - N0 steps from skew_start
-* by skew_step every period (a reverse sweep takes skew_start=50p skew_step=-1p)
-.param fclk=0.8e9 skew_start=-50p skew_step=1p periods=101
+* parameters (fclk on the command line): D runs at a period longer by skew_step, so the skew
+* D - N0 steps from skew_start by skew_step every period
+.param skew_start=-50p skew_step=1p periods=101
 .param per={1/fclk} edge=100p start=0.4n c_node=16f
 .csparam per={per}
 .csparam start={start}
@@ -61,11 +61,13 @@ cw_late late 0 2f
 
 * measures: a flip-flop's output changes once, in the period where the skew crosses its
 * threshold; the threshold is the mean of the skews at the pins in that period and the one
-* before. Mid-rail time is the total time each output spends between 20 % and 80 % of vdd.
+* before. The decision time runs from the clock pin to the output in that period (within
+* 0.5 ps of the threshold) and in the first period (50 ps from it). Mid-rail time is the total
+* time each output spends between 20 % and 80 % of vdd.
 .control
 let t_stop = start + periods*per
 set t_stop = "$&t_stop"
-tran 2p $t_stop
+tran 5p $t_stop
 let t_skip = start + per
 meas tran t_early when v(early)=$&half cross=1 td=$&t_skip
 meas tran t_late when v(late)=$&half cross=1 td=$&t_skip
@@ -87,6 +89,9 @@ meas tran td2 when v(d)=$&half rise=$&r2
 meas tran tn2 when v(n0)=$&half rise=$&r2
 let late_threshold_ps = ((td1 - tn1) + (td2 - tn2))/2*1e12
 let late_decision_ps = (t_late - td2)*1e12
+meas tran t_first when v(early)=$&half rise=1
+meas tran tn_first when v(n0)=$&half rise=1
+let early_decision_50ps_ps = (t_first - tn_first)*1e12
 let tie_zone_ps = abs(early_threshold_ps - late_threshold_ps)
 let detector_offset_ps = (early_threshold_ps + late_threshold_ps)/2
 let mid_early = (v(early) gt low) and (v(early) lt high)
@@ -102,7 +107,7 @@ let tf_d_ps = tf_d*1e12
 meas tran i_pd avg i(vdd) from=$&t_skip to=$&t_stop
 let idd_pd_ua = -i_pd*1e6
 print early_threshold_ps late_threshold_ps tie_zone_ps detector_offset_ps
-print early_decision_ps late_decision_ps early_midrail_ps late_midrail_ps
+print early_decision_ps late_decision_ps early_decision_50ps_ps early_midrail_ps late_midrail_ps
 print tr_d_ps tf_d_ps idd_pd_ua
 .endc
 

@@ -113,9 +113,9 @@ foreach s $sweep
   echo "e_fall_ps_s$s = $&e_fall"
   if $s = 70
     meas tran tr_a trig v(a) val=$&low rise=1 td=$&t0 targ v(a) val=$&high rise=1 td=$&t0
-    meas tran tf_a trig v(a) val=$&high fall=1 td=$&t0 targ v(a) val=$&low fall=1 td=$&t0
+    meas tran tf_a trig v(a) val=$&high fall=1 td=$&ta targ v(a) val=$&low fall=1 td=$&ta
     meas tran tr_ck0 trig v(ck0) val=$&low rise=1 td=$&t0 targ v(ck0) val=$&high rise=1 td=$&t0
-    meas tran tf_ck0 trig v(ck0) val=$&high fall=1 td=$&t0 targ v(ck0) val=$&low fall=1 td=$&t0
+    meas tran tf_ck0 trig v(ck0) val=$&high fall=1 td=$&to targ v(ck0) val=$&low fall=1 td=$&to
     meas tran t90 when v(ck90)=$&half rise=1 td=$&t0
     meas tran t90f when v(ck90)=$&half fall=1 td=$&t90
     meas tran t180 when v(ck180)=$&half rise=1 td=$&t0
