@@ -47,6 +47,12 @@ bench-dly-tune: netlist
 	$(PYTHON) tools/run_block.py ff benches/blocks/dly_tune_sweep.sp fclk=0.5e9 dt=51e-12 codes=0
 	$(PYTHON) tools/run_block.py ff benches/blocks/dly_tune_park.sp
 
+bench-pi: netlist
+	$(PYTHON) tools/run_block.py $(CORNER) benches/blocks/pi_transfer.sp fclk=0.8e9
+
+bench-pd: netlist
+	$(PYTHON) tools/run_block.py $(CORNER) benches/blocks/pd_skew.sp fclk=0.8e9
+
 # logic bench alone
 logic:
 	$(PYTHON) tools/logic_bench.py

@@ -83,7 +83,8 @@ Plan review
      - The CPU time of one CI run could exceed 240 core-minutes.
      - Top bench timed; the detector's offset search runs in one ngspice session per sample;
        faults aimed at short benches.
-     - CPU times recorded in the datasheet from the CI run.
+     - CPU times recorded in the README. Not met: a top run takes about 24 min of CPU alone
+       (ngspice cuts trtol to 1 with XSPICE devices present), against the planned 15 min.
    * - DR10
      - serious
      - The reverse search never applied all-ones, so a line too short for the clock ended done

@@ -24,9 +24,9 @@ xpd d db n0 p0 pd_en early late avdd avss pd
 
 * dummy loads: B carries the detector's input gate, D carries DT2's and the interpolators' inputs.
 * The dummy interpolators take D on their b input, the branch that stays on, like B's and N0's.
-xload_b b pd_en avss avss avdd avdd load_b_n sky130_fd_sc_hd__nand2_2
+xload_b b pd_en avss avss avdd avdd load_b_n sky130_fd_sc_hd__nand2_4
 xload_b_inv load_b_n avss avss avdd avdd load_b_g sky130_fd_sc_hd__inv_8
-xload_bb bb pd_en avss avss avdd avdd load_bb_n sky130_fd_sc_hd__nand2_2
+xload_bb bb pd_en avss avss avdd avdd load_bb_n sky130_fd_sc_hd__nand2_4
 xload_bb_inv load_bb_n avss avss avdd avdd load_bb_g sky130_fd_sc_hd__inv_8
 xstage_dummy_p d stage_dummy_p avss avss avss avss avss avss avdd avss dly_stage
 xstage_dummy_n db stage_dummy_n avss avss avss avss avss avss avdd avss dly_stage

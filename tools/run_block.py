@@ -30,7 +30,7 @@ def main(argv):
     title, body = text.split("\n", 1)
 
     def absolute(match):
-        path = Path(match.group(2))
+        path = Path(os.path.expandvars(match.group(2)))
         if not path.is_absolute():
             path = (deck.parent / path).resolve()
         return f"{match.group(1)}{path}"

@@ -24,7 +24,51 @@ ck0 = PI(A, B)   ck90 = PI(C, N0)   ck180 = PI(A', B')   ck270 = PI(C', P0)
 calibrated when D = N0, that is when the replica DT1 + DF1 + DT2 + DF2 spans half a period
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the transistor-level schematic (xschem leaves and SPICE parents,
+junction areas given, estimated wire loads), with the calibration logic in d_cosim, judged by
+`signoff run signoff/vicinal_quad.toml` in a clean clone of this tree's first full run
+(ss and tt at 0.5 GHz, pwrdn, mismatch, noise, logic, the planted fault) and by
+`signoff sim signoff/vicinal_quad.toml top` for tt and ff at 0.8 GHz and ff at 0.5 GHz, whose
+runs in that first CI run had hit the bench's time limit (raised since). No layout exists yet,
+so no figure is extracted. That first CI run ended SIGNOFF FAIL only because three top runs hit
+the bench's 40 minute limit; the limit is now 100 minutes, and `signoff/pending` lists every row
+that is unmet or not built, so a run is signed off as SIGNOFF OPEN at best until those rows are
+met.
+
+| row | limit | tt 0.5 GHz | tt 0.8 GHz | worst over corners | status |
+|---|---|---|---|---|---|
+| function_tt (quad_ok) | 1 | 1 | TT8_QUAD | TT8_QUAD | met |
+| function (quad_ok) | 1 at tt, ss, ff | 1 | TT8_QUAD | 0 at ss, 0.8 GHz | pending: no lock at ss, 0.8 GHz |
+| phase_error | <= 4 deg | 0.05 | TT8_PHASE | 42.3 at ss, 0.8 GHz (no lock); WORST_LOCKED_PHASE with a lock | pending |
+| duty_i | 47 to 53 % | 49.8 | TT8_DUTYI | DUTYI_RANGE | met |
+| duty_q | 47 to 53 % | 49.8 | TT8_DUTYQ | DUTYQ_RANGE | met |
+| lock_cycles | <= 32 | 25.5 | TT8_LOCK | no lock at ss, 0.8 GHz | pending |
+| lock_valid | 1 | 1 | TT8_VALID | 0 at ss, 0.8 GHz | pending |
+| idd (tt, 0.8 GHz) | <= 3 mA | | TT8_IDD | | met |
+| ipd (ff, 1.98 V, 100 C) | <= 20 uA | | | 11.9 (clock stopped high and low) | met |
+| sigma (tt, 0.8 GHz, 30 samples) | <= 1.5 deg | | 0.92 | | met |
+| sigma_stretch | <= 1.0 deg (stretch) | | 0.92 | | met |
+| phase_noise (estimate from .noise) | <= -150 dBc/Hz (stretch) | | -136.1 | -131.9 at ss | missed (stretch, gates nothing) |
+| model_agreement | <= 1 deg | | | | pending: no model yet |
+| logic_bench | 0 failures | | | 0 | met |
+| logic_reset | 0 unknown outputs | | | 0 | met |
+| flow_violations, flow_setup, flow_hold | 0, >= 0, >= 0 | | | | pending: no flow yet |
+
+The planted fault (the 90 degree interpolator's enable tied high) raises the power-down current
+past its limit and is caught by the ipd row.
+
+![outputs after lock](doc/top_tt_0p5ghz.png)
+
+The plot (made by `tools/plot_top.py` from the top bench's waveform at tt and 0.5 GHz in the
+first CI run) shows the four outputs rail to rail in the order 0-90-180-270 after lock, and
+cal_done rising about 26 calibration clocks after rst_n.
+
+CPU time, one thread: the top bench about 24 min at tt and 0.8 GHz (longer at ff, and longer
+again when six run together), which misses the 15 min planned; a mismatch sample (signal path
+and detector search) 1 to 3 min; the noise estimate about 4 min; the block benches 13 s
+(inbuf) to 580 s (a full delay-line sweep).
 
 ## Tools and commands
 
@@ -62,7 +106,23 @@ Pull en low whenever the input clock stops: with en high and the clock stopped, 
 (`istop_ua` of the pwrdn bench). Calibration runs once after each release of rst_n, with the
 input clock already running; the code then stays fixed.
 
-KEY_PARAMETERS
+## Key parameters
+
+Figures from the runs above (schematic).
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| input clock frequency | 0.5 | | 0.8 | GHz |
+| supply avdd, dvdd | 1.62 | 1.8 | 1.98 | V |
+| temperature | -20 | 27 | 100 | C |
+| calibration clock | | 200 | | MHz |
+| lock time, tt | | 25.5 to TT8_LOCK | 32 | calibration clocks |
+| supply current at 0.8 GHz, tt (load flip-flops excluded) | | TT8_IDD | 3 | mA |
+| power-down current, ff, 1.98 V, 100 C | | 11.9 | 20 | uA |
+| current with en high and the clock stopped, ff (no limit) | | 2110 | | uA |
+| I/Q phase-error sigma, tt, 0.8 GHz | | 0.92 | 1.5 | deg |
+| fine delay Dt (tt, ss, ff) | 53 | 69 | 98 | ps |
+| detector tie zone, tt (block bench) | | 1 | | ps |
 
 ## Views
 

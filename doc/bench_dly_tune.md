@@ -101,3 +101,54 @@ external load (the fine delay's input and 18 fF) plus the drains of three taps t
 The largest step at ss, 46 ps (52 ps at ss_hot), stays below Dt/2 only if Dt at that corner is
 at least 93 ps (103 ps); against 35 ps it fails. The span margin at ss is small because the
 1 x 1 um MIM unit moves 31 % with the cap corner.
+
+## Reach at ss
+
+The first cut missed R(1, 0) <= 625 ps at ss. On the replica chain it gave 725 ps at ss,
+because the real loads are heavier than the first bench assumed. An interpolator input takes
+9.8 fF at tt (charge drawn by a 100 ps ramp, against the 4 fF estimate), DF1's input 7.3 fF and
+a first-cut dly_stage input 13.6 fF. DF1's own delay on the chain was 135 ps at ss, against
+98 ps in the fine delay's bench with lighter loads. Of one element's fastest edge pair at ss,
+the tap multiplexer took 171 + 113 ps and stage 1 68 + 91 ps.
+
+The netlist in this tree is attempt 4 (stage driver and multiplexer enable pair with nf = 2);
+attempt 5 (every device nf = 1, folded junction areas in ad, as, pd and ps) has been run only in
+this block bench and is kept on the branch dly-tune-reach until the top bench has run with it.
+Each attempt below was run on the replica chain; attempts 1 to 4 still used nf = 2 for the
+folded devices (the binning fault was found later), which at ss moves currents by 3 % or less.
+
+| attempt | change | R(1, 0) ss / ss_hot, ps | R(3, 63) ff, ps | result |
+|---|---|---|---|---|
+| 0 | first cut | 725 / - | 1103 | misses by 100 |
+| 1 | tap_inv enable pair folded | 689 / - | - | misses |
+| 2 | multiplexer of 1.5 / 4.0 um units: four on tap 1, one on taps 2 and 3; stage driver folded | 613 / - | 1334 | taps 1 and 2 no longer overlap at ff (R(1, 63) 550 < R(2, 0) 598) |
+| 3 | two units on tap 2 | 622 / 646 | 1378 | misses; R(3, 0) at ss_hot 1212 ps, 38 ps inside the alias limit |
+| 4 | two units on tap 3 as well; bit weights evened | 628 / 651 | (1245, nf = 2) | misses by 3 / 26 against 625 |
+| 5 | folded devices with nf = 1 (kept) | 626 / 639 | 1109 | misses by 1 / 14 against 625, 26 / 39 against 600 |
+
+Single points at ss (tap 1, code 0, first-cut switches) that did not help: enable pair twice
+the input pair (659 ps), smaller units of 1.0 / 2.7 um (641 ps), stage at 3.0 / 6.0 um (639 ps)
+or 4.2 / 8.4 um (614 ps against 613), and a unit of 1.3 / 4.2 um (635 ps against 622 with the
+unit counts of attempt 3). Without any cap
+bank R(1, 0) would be 593 ps, so the off bank costs about 20 ps. The stage and the tri-state
+multiplexer are near their best sizes for these loads: a larger multiplexer loads stage 1 as
+much as it speeds the output.
+
+What the other cells would give, from copies of the bench and cells outside the project (kept
+design unless stated):
+
+| change outside these cells | R(1, 0) ss, ps | R(1, 0) ss_hot, ps |
+|---|---|---|
+| none | 626 | 639 |
+| interpolator input devices at half width (4.9 fF instead of 9.8 fF) | 581 | 593 |
+| no keeper on the element outputs | 611 | 623 |
+| transmission-gate multiplexer into one plain output inverter (Wn 3.0 / Wp 8.0 um), a new leaf | 607 | 602 |
+| both the half-width interpolator input and that multiplexer | 560 | 555 |
+
+With the kept multiplexer, R(1, 0) <= 600 ps at ss_hot needs an interpolator input of about
+4 fF (interpolated between the two runs, about 9.5 ps per fF). With the transmission-gate
+multiplexer an input of about 7 fF would do, and the output inverter then sets one edge rate
+for every tap. A lighter interpolator input also shortens Dt, which tightens the step rule: with
+the half-width input Dt falls to 93 ps at ss_hot (step 35 ps against 46), and with both changes
+to 80 ps (step 35 ps against 40).
+
