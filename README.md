@@ -39,14 +39,14 @@ met.
 
 | row | limit | tt 0.5 GHz | tt 0.8 GHz | worst over corners | status |
 |---|---|---|---|---|---|
-| function_tt (quad_ok) | 1 | 1 | TT8_QUAD | TT8_QUAD | met |
-| function (quad_ok) | 1 at tt, ss, ff | 1 | TT8_QUAD | 0 at ss, 0.8 GHz | pending: no lock at ss, 0.8 GHz |
-| phase_error | <= 4 deg | 0.05 | TT8_PHASE | 42.3 at ss, 0.8 GHz (no lock); WORST_LOCKED_PHASE with a lock | pending |
-| duty_i | 47 to 53 % | 49.8 | TT8_DUTYI | DUTYI_RANGE | met |
-| duty_q | 47 to 53 % | 49.8 | TT8_DUTYQ | DUTYQ_RANGE | met |
-| lock_cycles | <= 32 | 25.5 | TT8_LOCK | no lock at ss, 0.8 GHz | pending |
-| lock_valid | 1 | 1 | TT8_VALID | 0 at ss, 0.8 GHz | pending |
-| idd (tt, 0.8 GHz) | <= 3 mA | | TT8_IDD | | met |
+| function_tt (quad_ok) | 1 | 1 | 1 | 1 | met |
+| function (quad_ok) | 1 at tt, ss, ff | 1 | 1 | 0 at ss, 0.8 GHz | pending: no lock at ss, 0.8 GHz |
+| phase_error | <= 4 deg | 0.05 | 1.54 | 42.3 at ss, 0.8 GHz (no lock); 1.54 (tt, 0.8 GHz) where it locks; ff at 0.8 GHz in the CI run | pending |
+| duty_i | 47 to 53 % | 49.8 | 49.2 | 49.2 to 50.7 (ss 0.8 GHz unlocked: 50.2) | met |
+| duty_q | 47 to 53 % | 49.8 | 49.9 | 48.1 (ss, 0.8 GHz, unlocked) to 49.9 | met |
+| lock_cycles | <= 32 | 25.5 | 28.5 | no lock at ss, 0.8 GHz | pending |
+| lock_valid | 1 | 1 | 1 | 0 at ss, 0.8 GHz | pending |
+| idd (tt, 0.8 GHz) | <= 3 mA | | 3.66 | | pending: locks on tap 1 with 32 caps |
 | ipd (ff, 1.98 V, 100 C) | <= 20 uA | | | 11.9 (clock stopped high and low) | met |
 | sigma (tt, 0.8 GHz, 30 samples) | <= 1.5 deg | | 0.92 | | met |
 | sigma_stretch | <= 1.0 deg (stretch) | | 0.92 | | met |
@@ -116,8 +116,8 @@ Figures from the runs above (schematic).
 | supply avdd, dvdd | 1.62 | 1.8 | 1.98 | V |
 | temperature | -20 | 27 | 100 | C |
 | calibration clock | | 200 | | MHz |
-| lock time, tt | | 25.5 to TT8_LOCK | 32 | calibration clocks |
-| supply current at 0.8 GHz, tt (load flip-flops excluded) | | TT8_IDD | 3 | mA |
+| lock time, tt | | 25.5 to 28.5 | 32 | calibration clocks |
+| supply current at 0.8 GHz, tt (load flip-flops excluded) | | 3.66 (over the limit, pending) | 3 | mA |
 | power-down current, ff, 1.98 V, 100 C | | 11.9 | 20 | uA |
 | current with en high and the clock stopped, ff (no limit) | | 2110 | | uA |
 | I/Q phase-error sigma, tt, 0.8 GHz | | 0.92 | 1.5 | deg |

@@ -105,13 +105,18 @@ come from schematic simulations in ngspice (block benches under `benches/blocks/
   at 5 ns, the transient ends ten periods after the 32nd calibration clock, and the dummy of the
   detector's input on B is its input gate alone instead of a whole detector. Still above the
   plan's 15 min; the CPU times of the CI run are recorded in the README.
-- **Lock on tap 2 costs phase error.** At tt and 0.8 GHz the line locks on tap 2, code 2, and
-  the phase error is 4.0 deg (schematic, `signoff sim ... top --corner tt`), against 0.7 deg
-  when an earlier sizing locked on tap 3. Cause: tap 2 reads the other rail's stage-2 node
+- **Lock on tap 2 costs phase error.** With an earlier detector input load, the line locked on
+  tap 2, code 2 at tt and 0.8 GHz and the phase error was 4.0 deg (schematic,
+  `signoff sim ... top --corner tt`), against 0.7 deg when an earlier sizing locked on tap 3 and
+  1.5 deg with the present netlist, which locks on tap 1. Cause: tap 2 reads the other rail's stage-2 node
   (the parity fix of DR1), so the A and C edges start from N0 and B' falling instead of P0 and
   B rising, and the rise/fall skew of the pseudo-differential rails enters ck90 - ck0. Not yet
   fixed: the skew between complementary edges of inbuf and dly_fine must come down, or tap 2
   must be reached from its own rail with another inversion.
+- **Supply current over the limit at tt, 0.8 GHz.** The present netlist locks on tap 1 with
+  code 32 (R(2, 0) lies just above half a period), and the switched caps raise the current to
+  3.66 mA against 3 mA. The taps' ranges must move so that 0.8 GHz at tt falls on tap 2 or 3
+  with few caps, as the reverse search intends.
 - **No lock at ss and 0.8 GHz.** The search ends in err at tap 1, code 0, because the shortest
   replica is longer than half a period there (tap multiplexer, see above).
 - **Noise bench: sweeps of the whole circuit.** Finding trip points by DC sweeps ran every
