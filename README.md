@@ -41,9 +41,9 @@ met.
 |---|---|---|---|---|---|
 | function_tt (quad_ok) | 1 | 1 | 1 | 1 | met |
 | function (quad_ok) | 1 at tt, ss, ff | 1 | 1 | 0 at ss, 0.8 GHz | pending: no lock at ss, 0.8 GHz |
-| phase_error | <= 4 deg | 0.05 | 1.54 | 42.3 at ss, 0.8 GHz (no lock); 1.54 (tt, 0.8 GHz) where it locks; ff at 0.8 GHz in the CI run | pending |
-| duty_i | 47 to 53 % | 49.8 | 49.2 | 49.2 to 50.7 (ss 0.8 GHz unlocked: 50.2) | met |
-| duty_q | 47 to 53 % | 49.8 | 49.9 | 48.1 (ss, 0.8 GHz, unlocked) to 49.9 | met |
+| phase_error | <= 4 deg | 0.05 | 1.54 | 42.3 at ss, 0.8 GHz (no lock); 1.54 (tt, 0.8 GHz) where it locks; ff 0.41 / 0.92 at 0.5 / 0.8 GHz | pending |
+| duty_i | 47 to 53 % | 49.8 | 49.2 | 49.2 to 50.7 | met |
+| duty_q | 47 to 53 % | 49.8 | 49.9 | 48.1 (ss, 0.8 GHz, unlocked) to 49.9; 49.3 at ff, 0.8 GHz | met |
 | lock_cycles | <= 32 | 25.5 | 28.5 | no lock at ss, 0.8 GHz | pending |
 | lock_valid | 1 | 1 | 1 | 0 at ss, 0.8 GHz | pending |
 | idd (tt, 0.8 GHz) | <= 3 mA | | 3.66 | | pending: locks on tap 1 with 32 caps |
