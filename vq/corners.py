@@ -8,6 +8,8 @@ CORNERS = {
     "ss_hot": dict(process="ss", vdd=1.62, temp=100, res="high", cap="high"),
     "ff_cold": dict(process="ff", vdd=1.98, temp=-20, res="low", cap="low"),
     "ff_hot_lowv": dict(process="ff", vdd=1.62, temp=100, res="low", cap="low"),
+    "ss_rc_low": dict(process="ss", vdd=1.62, temp=-20, res="low", cap="low"),
+    "ff_rc_high": dict(process="ff", vdd=1.98, temp=100, res="high", cap="high"),
 }
 
 _RESCAP = {"nom": "typical", "high": "high", "low": "low"}

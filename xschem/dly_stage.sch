@@ -7,9 +7,11 @@ E {}
 T {Inverter into a binary bank of 1 x 1 um MIM units (2.6 fF each at typical).
 Each bit's bottom plates go to vss through its own NMOS.} -420 -560 0 0 0.25 0.25 {}
 T {driver: the R of the RC,
-2.5 ps a unit at tt;
-two fingers share the
-drain on out} -60 -260 0 0 0.25 0.25 {}
+about 2.4 ps a unit at tt;
+Wp = 3 Wn evens rise
+and fall; two fingers
+drawn as separate
+devices (nf = 1)} -60 -260 0 0 0.25 0.25 {}
 T {1 unit} 140 -260 0 0 0.25 0.25 {}
 T {2 units} 300 -260 0 0 0.25 0.25 {}
 T {4 units} 460 -260 0 0 0.25 0.25 {}
@@ -31,7 +33,7 @@ C {ipin.sym} -400 -200 0 0 {name=p7 lab=cap1}
 C {ipin.sym} -400 -160 0 0 {name=p8 lab=cap0}
 C {iopin.sym} -400 -120 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=MP W=7.2 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=MP1 W=4.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -39,7 +41,7 @@ C {lab_pin.sym} -80 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -120 -300 0 0 {name=l2 lab=in}
 C {lab_pin.sym} -80 -300 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -80 -270 0 1 {name=l4 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -160 0 0 {name=MN W=3.6 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -100 -160 0 0 {name=MN1 W=1.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -113,3 +115,19 @@ C {lab_pin.sym} 920 -190 0 1 {name=l41 lab=plate5}
 C {lab_pin.sym} 880 -160 0 0 {name=l42 lab=cap5}
 C {lab_pin.sym} 920 -160 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 920 -130 0 1 {name=l44 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -260 -300 0 0 {name=MP2 W=4.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -240 -330 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} -280 -300 0 0 {name=l46 lab=in}
+C {lab_pin.sym} -240 -300 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} -240 -270 0 1 {name=l48 lab=out}
+C {sky130_fd_pr/nfet_01v8.sym} -260 -160 0 0 {name=MN2 W=1.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -240 -190 0 1 {name=l49 lab=out}
+C {lab_pin.sym} -280 -160 0 0 {name=l50 lab=in}
+C {lab_pin.sym} -240 -160 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} -240 -130 0 1 {name=l52 lab=vss}

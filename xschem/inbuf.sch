@@ -79,7 +79,7 @@ C {lab_pin.sym} 420 -70 0 1 {name=l32 lab=vss}
 T {NAND2: Wn 1.2 stacked / Wp 2.6 puts P0's duty cycle at 50 % at tt; the two stages'
 rise/fall errors cancel in part over the corners. Clock device next to the output.
 The en pull-up only holds the node in power-down: minimum width.} -100 -480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 100 0 0 {name=MPP W=4.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -100 100 0 0 {name=MPP W=8.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,7 +87,7 @@ C {lab_pin.sym} -80 70 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} -120 100 0 0 {name=l34 lab=firstp}
 C {lab_pin.sym} -80 100 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} -80 130 0 1 {name=l36 lab=outp}
-C {sky130_fd_pr/nfet_01v8.sym} -100 200 0 0 {name=MNP W=1.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -100 200 0 0 {name=MNP W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -95,7 +95,7 @@ C {lab_pin.sym} -80 170 0 1 {name=l37 lab=outp}
 C {lab_pin.sym} -120 200 0 0 {name=l38 lab=firstp}
 C {lab_pin.sym} -80 200 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} -80 230 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MPN W=4.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MPN W=8.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 420 70 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 380 100 0 0 {name=l42 lab=firstn}
 C {lab_pin.sym} 420 100 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 420 130 0 1 {name=l44 lab=outn}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNN W=1.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNN W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 420 170 0 1 {name=l45 lab=outn}
 C {lab_pin.sym} 380 200 0 0 {name=l46 lab=firstn}
 C {lab_pin.sym} 420 200 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 420 230 0 1 {name=l48 lab=vss}
-T {Output stage: exact copy of the fine delay (Wn 1.4 / Wp 4.6) and its keeper,
+T {Output stage: exact copy of the fine delay (Wn 2.4 / Wp 8.0) and its keeper,
 so that P0/N0 and B have one edge rate.} -100 280 0 0 0.25 0.25 {}
 C {keeper.sym} 0 420 0 0 {name=xkeeper}
 C {lab_pin.sym} -60 400 0 0 {name=l49 lab=en}

@@ -1,7 +1,7 @@
-dly_tune power-down: rails parked at one level, keeper off
+dly_tune power-down: rails parked at one level, en low
 * includes
 .include ../../build/sch/dly_stage.spice
-.include ../../build/sch/tap_inv.spice
+.include ../../build/sch/tap_mux.spice
 .include ../../build/sch/keeper.spice
 .include ../../spice/dly_tune.spice
 
@@ -15,9 +15,10 @@ dly_tune power-down: rails parked at one level, keeper off
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
 ven en 0 0
-vtap1 tap1 0 0
+vtap4 tap4 0 {vdd}
+vtap3 tap3 0 0
 vtap2 tap2 0 0
-vtap3 tap3 0 {vdd}
+vtap1 tap1 0 0
 vcap5 cap5 0 0
 vcap4 cap4 0 0
 vcap3 cap3 0 0
@@ -36,7 +37,7 @@ xdnb inn clkn 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 
 xdkeep en inp inn vdd 0 keeper
 
 * DUT
-xdut inp inn en outp outn tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0 vdut 0 dly_tune
+xdut inp inn en outp outn tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0 vdut 0 dly_tune
 
 * loads
 xlp loadp outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -48,7 +49,8 @@ cwn outn 0 18f
 
 * measures
 * Idle current is taken from a transient (an operating point can hide a wrong state): the
-* element's supply averaged over the last 20 ns, with both input levels and codes 0 and 63.
+* element's supply averaged over the last 20 ns, with both input levels, codes 0 and 63 and taps
+* 1 and 4.
 .save i(vdut) v(outp) v(outn)
 
 * control
@@ -57,26 +59,30 @@ let worst_low = 0
 let worst_high = 0
 foreach level 0 1
   foreach code 0 63
-    alter vclkp dc = (1 - $level) * supply
-    alter vclkn dc = (1 - $level) * supply
-    alter vcap5 dc = ($code / 63) * supply
-    alter vcap4 dc = ($code / 63) * supply
-    alter vcap3 dc = ($code / 63) * supply
-    alter vcap2 dc = ($code / 63) * supply
-    alter vcap1 dc = ($code / 63) * supply
-    alter vcap0 dc = ($code / 63) * supply
-    tran 100p 30n
-    meas tran iavg avg i(vdut) from=10n to=30n > /dev/null
-    meas tran outp_level find v(outp) at=30n > /dev/null
-    meas tran outn_level find v(outn) at=30n > /dev/null
-    let ipark = abs(iavg) * 1e6
-    echo point inputs_high $level code $code ipark_ua $&ipark outp_v $&outp_level outn_v $&outn_level
-    if $level
-      let worst_high = worst_high + (ipark gt worst_high) * (ipark - worst_high)
-    else
-      let worst_low = worst_low + (ipark gt worst_low) * (ipark - worst_low)
+    foreach tap 1 4
+      alter vtap4 dc = ($tap eq 4) * supply
+      alter vtap1 dc = ($tap eq 1) * supply
+      alter vclkp dc = (1 - $level) * supply
+      alter vclkn dc = (1 - $level) * supply
+      alter vcap5 dc = ($code / 63) * supply
+      alter vcap4 dc = ($code / 63) * supply
+      alter vcap3 dc = ($code / 63) * supply
+      alter vcap2 dc = ($code / 63) * supply
+      alter vcap1 dc = ($code / 63) * supply
+      alter vcap0 dc = ($code / 63) * supply
+      tran 100p 30n
+      meas tran iavg avg i(vdut) from=10n to=30n > /dev/null
+      meas tran outp_level find v(outp) at=30n > /dev/null
+      meas tran outn_level find v(outn) at=30n > /dev/null
+      let ipark = abs(iavg) * 1e6
+      echo point inputs_high $level code $code tap $tap ipark_ua $&ipark outp_v $&outp_level outn_v $&outn_level
+      if $level
+        let worst_high = worst_high + (ipark gt worst_high) * (ipark - worst_high)
+      else
+        let worst_low = worst_low + (ipark gt worst_low) * (ipark - worst_low)
+      end
+      destroy all
     end
-    destroy all
   end
 end
 echo "ipark_inputs_low_ua = $&worst_low"

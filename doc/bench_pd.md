@@ -86,6 +86,30 @@ whole sweep each output spends 55 to 191 ps between 20 % and 80 % of vdd, about 
 worth, so no output hangs at mid-rail. late is the slower one because its output rises, through
 the NOR latch's three PMOS in series.
 
+## Crossings
+
+The same command at the crossings of the specification's ranges, run once outside CI on the
+schematic (the netlist of the first landing, which this block keeps): slow and hot (ss_hot: ss,
+1.62 V, 100 C), fast and cold (ff_cold: ff, 1.98 V, -20 C), passives against transistors
+(ss_rc_low: ss with res and cap low; ff_rc_high: ff with res and cap high). ff_hot_lowv is in the
+table above.
+
+| figure | ss_hot | ff_cold | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| early threshold (ps) | -1.5 | -0.5 | -2.5 | +0.5 |
+| late threshold (ps) | +1.5 | +0.5 | +2.5 | -0.5 |
+| tie zone (ps) | 3.0 | 1.0 | 5.0 | 1.0 |
+| detector offset (ps) | 0.0 | 0.0 | 0.0 | 0.0 |
+| decision time at the threshold, early / late (ps) | 665 / 804 | 261 / 405 | 747 / 824 | 290 / 394 |
+| mid-rail time, early / late (ps) | 81 / 174 | 45 / 106 | 64 / 191 | 60 / 111 |
+| D edges at the pins, rise / fall (ps) | 148 / 177 | 100 / 87 | 161 / 141 | 103 / 108 |
+| pd current while enabled (uA) | 517 | 652 | 491 | 706 |
+| CPU time (s) | 176 | 166 | 206 | 224 |
+
+The detector works at every crossing: both flip-flops resolve, no output hangs at mid-rail, and
+the widest tie zone (5 ps at ss and ss_rc_low) stays far inside the residue allowance of half
+the fine delay. Nothing needed mending, so no crossing row was added for this block.
+
 ## Notes
 
 - Mismatch: in 12-sample runs with the kit's mismatch models at tt (one-off decks, sweep

@@ -84,6 +84,32 @@ beyond, with no plateau up to 150 ps (gain_max 0.74). The calibrated spacing at 
 (about 51 ps at ff, 70 ps at tt, up to 133 ps at ss) sits on the smooth part of its own curve.
 Since I and Q see the same spacing after calibration, E cancels to first order.
 
+## Crossings
+
+The same command at the crossings, run once outside CI on the schematic (first-landing
+netlist; the sizes have not changed since): fast and hot at low supply (ff_hot_lowv: ff, 1.62 V,
+100 C), fast and cold (ff_cold: ff, 1.98 V, -20 C) and passives against transistors
+(ss_rc_low: ss with res and cap low; ff_rc_high: ff with res and cap high). ss_hot is in the
+table above.
+
+| figure at 70 ps nominal spacing | ff_hot_lowv | ff_cold | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| intrinsic delay, rise / fall (ps) | 105.8 / 90.9 | 70.0 / 66.2 | 142.5 / 149.3 | 79.0 / 67.6 |
+| E at 72 ps, rise / fall (ps) | 2.9 / 3.4 | 4.4 / 6.9 | -3.1 / -0.7 | 6.6 / 5.8 |
+| input edges, rise / fall (ps) | 130 / 135 | 102 / 90 | 170 / 148 | 107 / 110 |
+| output edges, rise / fall (ps) | 57 / 49 | 42 / 34 | 67 / 51 | 48 / 42 |
+| input duty cycle (%) | 50.66 | 50.38 | 49.24 | 50.48 |
+| ck0 duty cycle (%) | 49.51 | 50.28 | 49.97 | 49.50 |
+| interpolator share of duty cycle (%) | -1.15 | -0.10 | +0.73 | -0.98 |
+| gain_max over 0 to 150 ps | 0.76 | 0.73 | 0.59 | 0.80 |
+| pi_quad current at 0.8 GHz (uA) | 407 | 526 | 348 | 571 |
+| CPU time (s) | 238 | 209 | 243 | 254 |
+
+The transfer has no plateau at any crossing (gain_max at most 0.80). The interpolator's share
+of the duty cycle reaches -1.15 % at ff_hot_lowv, above its 0.5 % budget line but well inside
+the 3 % limit, which the top bench judges on the whole path. ss_rc_low and ff_rc_high match ss
+and ff closely because this cell has no resistor or capacitor of the kit.
+
 ## Notes
 
 - Mismatch sets the device sizes. In a 30-sample run with the kit's mismatch models at tt
