@@ -2,14 +2,14 @@
 """Mismatch bench, one sample: I/Q error of the signal path and the detector's timing offset.
 
 The path runs at fclk with the code held at the typical lock code and the detector gated off, as
-after calibration. The detector's offset is the input skew (D minus N0 at the detector's pins) at
-which its early output stops firing, found by bisection in one ngspice session, so that every
-trial keeps this sample's mismatch. The two parts use different devices, so their errors are
-independent draws and add per sample.
+after calibration, and the same run checks that the held code is still calibrated in this sample
+(held_residue_ratio: |D - N0| over half of B - A, at most 1). The detector's offset is the input
+skew (D minus N0 at the detector's pins) at which its early output stops firing, found by
+bisection in one ngspice session, so that every trial keeps this sample's mismatch. The two parts
+use different devices, so their errors are independent draws and add per sample.
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,27 +18,19 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from vq import measure  # noqa: E402
+from vq import decks  # noqa: E402
+from vq.decks import includes, snapshot_parents  # noqa: E402
 
-# Typical lock code at 0.8 GHz (tap, code): from the top bench at tt, 0.8 GHz (lock_tap, lock_code)
-LOCK_TAP = 2
-LOCK_CODE = 2
-
-PARENTS = ["quad_core.spice", "dly_tune.spice", "pi_quad.spice", "pd.spice"]
-STDCELLS = "{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
-def includes():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    lines += [f".include {ROOT / 'spice' / name}" for name in PARENTS]
-    lines.append(f".include {STDCELLS.format(pdk=pdk)}")
-    return "\n".join(lines)
+# Typical lock code at 0.8 GHz (tap 1 to 4, code): from the top bench at tt, 0.8 GHz (lock_tap,
+# lock_code) on the same netlist
+LOCK_TAP = 3
+LOCK_CODE = 5
 
 
 def code_levels(vdd):
-    taps = {3: (1, 0, 0), 2: (0, 1, 0), 1: (0, 0, 1)}[LOCK_TAP]
+    taps = [1 if tap == LOCK_TAP else 0 for tap in (4, 3, 2, 1)]
     bits = [(LOCK_CODE >> k) & 1 for k in range(5, -1, -1)]
-    names = ["tap3", "tap2", "tap1"] + [f"cap{k}" for k in range(5, -1, -1)]
+    names = ["tap4", "tap3", "tap2", "tap1"] + [f"cap{k}" for k in range(5, -1, -1)]
     return "\n".join(f"v{name} {name} 0 {level * vdd}" for name, level in zip(names, list(taps) + bits))
 
 
@@ -50,11 +42,9 @@ cclkp clk_p{suffix} 0 30f
 cclkn clk_n{suffix} 0 30f
 """
 
+# the four load flip-flops as one instance (m = 4): loads need no mismatch of their own
 LOADS = """.subckt ck_load ck vload
-xf1 ck 0 0 0 vload vload q1 sky130_fd_sc_hd__dfxtp_1
-xf2 ck 0 0 0 vload vload q2 sky130_fd_sc_hd__dfxtp_1
-xf3 ck 0 0 0 vload vload q3 sky130_fd_sc_hd__dfxtp_1
-xf4 ck 0 0 0 vload vload q4 sky130_fd_sc_hd__dfxtp_1
+xf ck 0 0 0 vload vload q sky130_fd_sc_hd__dfxtp_1 m=4
 cw ck 0 20f
 .ends ck_load
 xl0 ck0 vload ck_load
@@ -77,16 +67,16 @@ ven en 0 {{vdd}}
 vpd pd_en 0 0
 {code_levels(vdd)}
 {CLOCK.format(suffix='')}
-xcore clk_p clk_n en pd_en tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
+xcore clk_p clk_n en pd_en tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
 + ck0 ck90 ck180 ck270 early late ref_div avdd 0 dvdd 0 quad_core
 {LOADS}
-.save v(ck0) v(ck90)
+.save v(ck0) v(ck90) v(xcore.a) v(xcore.b) v(xcore.d) v(xcore.n0)
 .control
 set num_threads=1
 tran 2p $&t_stop 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata path.txt v(ck0) v(ck90)
+wrdata path.txt v(ck0) v(ck90) v(xcore.a) v(xcore.b) v(xcore.d) v(xcore.n0)
 .endc
 .end
 """
@@ -155,14 +145,7 @@ echo "bisection_steps = $&step"
 
 
 def run(deck, name, work):
-    (work / f"{name}.sp").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True,
-                          text=True, timeout=1800)
-    log = proc.stdout + proc.stderr
-    (work / f"{name}.log").write_text(log)
-    if proc.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted|failed!", log):
-        raise RuntimeError(f"ngspice failed on {name}: see {work / (name + '.log')}")
-    return log
+    return decks.run(deck, name, work, timeout=1800)
 
 
 def main():
@@ -170,6 +153,7 @@ def main():
     fclk = float(os.environ.get("SIGNOFF_FCLK", "800e6"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1.0 / fclk
+    snapshot_parents(work)
 
     run(path_deck(fclk, vdd), "path", work)
     waves = measure.read_wrdata(work / "path.txt")
@@ -177,6 +161,9 @@ def main():
     window = time > 4 * period
     _, path_err = measure.phase_error_deg(time[window], measure.wave(waves, "ck0")[window],
                                           measure.wave(waves, "ck90")[window], vdd / 2, period)
+    _, held_ratio = measure.residue_valid(
+        time[window], measure.wave(waves, "xcore.d")[window], measure.wave(waves, "xcore.n0")[window],
+        measure.wave(waves, "xcore.a")[window], measure.wave(waves, "xcore.b")[window], vdd / 2, period)
 
     run(detector_deck(fclk, vdd), "detector", work)
     waves = measure.read_wrdata(work / "detector.txt")
@@ -192,6 +179,9 @@ def main():
     print(f"pd_offset_deg = {pd_offset:.5g}")
     print(f"pd_threshold_ps = {threshold * 1e12:.4g}")
     print(f"iq_err_deg = {path_err + pd_offset:.5g}")
+    print(f"held_residue_ratio = {held_ratio:.4g}")
+    print(f"held_tap = {LOCK_TAP}")
+    print(f"held_code = {LOCK_CODE}")
     return 0
 
 

@@ -15,7 +15,7 @@
 .include ../build/sch/inbuf.spice
 .include ../build/sch/keeper.spice
 .include ../build/sch/dly_stage.spice
-.include ../build/sch/tap_inv.spice
+.include ../build/sch/tap_mux.spice
 .include ../build/sch/dly_fine.spice
 .include ../build/sch/pi.spice
 .include ../build/sch/saff.spice
@@ -30,20 +30,21 @@
 .csparam high={0.6*vdd}
 .csparam half={0.5*vdd}
 
-* running circuit for the slew rates: code held at tap 2, code 2 (the typical lock at 0.8 GHz)
+* running circuit for the slew rates: code held at tap 3, code 0 (the typical lock at 0.8 GHz)
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 vload vload 0 {vdd}
 ven en 0 {vdd}
 vpd pd_en 0 0
-vt3 tap3 0 0
-vt2 tap2 0 {vdd}
+vt4 tap4 0 0
+vt3 tap3 0 {vdd}
+vt2 tap2 0 0
 vt1 tap1 0 0
 vc5 cap5 0 0
 vc4 cap4 0 0
 vc3 cap3 0 0
 vc2 cap2 0 0
-vc1 cap1 0 {vdd}
+vc1 cap1 0 0
 vc0 cap0 0 0
 vclkp clk_p_src 0 pwl(0 0 {edge} {vdd} {period/2} {vdd} {period/2+edge} 0 {period} 0) r=0
 vclkn clk_n_src 0 pwl(0 {vdd} {edge} 0 {period/2} 0 {period/2+edge} {vdd} {period} {vdd}) r=0
@@ -51,7 +52,7 @@ rclkp clk_p_src clk_p 200
 rclkn clk_n_src clk_n 200
 cclkp clk_p 0 30f
 cclkn clk_n 0 30f
-xcore clk_p clk_n en pd_en tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
+xcore clk_p clk_n en pd_en tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
 + ck0 ck90 ck180 ck270 early late ref_div avdd 0 dvdd 0 quad_core
 .subckt ck_load ck vload
 xf1 ck 0 0 0 vload vload q1 sky130_fd_sc_hd__dfxtp_1
@@ -76,9 +77,9 @@ xn_stage nin_stage nout_stage cap5 cap4 cap3 cap2 cap1 cap0 avdd 0 dly_stage
 xn_stage_load nout_stage nl_stage cap5 cap4 cap3 cap2 cap1 cap0 avdd 0 dly_stage
 xt_stage trip_stage trip_stage cap5 cap4 cap3 cap2 cap1 cap0 avdd 0 dly_stage
 vnin_tap nin_tap 0 dc 0.9 ac 1
-xn_tap nin_tap nout_tap avdd 0 avdd 0 tap_inv
-xn_tap_load nout_tap nout_tap nout_tap_b nl_tap nl_tap_b avdd 0 dly_fine
-xt_tap trip_tap trip_tap avdd 0 avdd 0 tap_inv
+xn_tap nin_tap 0 0 0 0 0 0 avdd nout_tap avdd 0 tap_mux
+xn_tap_load nout_tap nout_tap avdd nl_tap nl_tap_b avdd 0 dly_fine
+xt_tap trip_tap 0 0 0 0 0 0 avdd trip_tap avdd 0 tap_mux
 * the interpolator does not invert: its trip point is found by a short sweep of its own copy
 vnin_pi nin_pi 0 dc 0.9 ac 1
 xn_pi nin_pi nin_pi avdd nout_pi avdd 0 pi

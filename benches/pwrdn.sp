@@ -9,7 +9,7 @@
 .include ../build/sch/inbuf.spice
 .include ../build/sch/keeper.spice
 .include ../build/sch/dly_stage.spice
-.include ../build/sch/tap_inv.spice
+.include ../build/sch/tap_mux.spice
 .include ../build/sch/dly_fine.spice
 .include ../build/sch/pi.spice
 .include ../build/sch/saff.spice

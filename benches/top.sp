@@ -9,7 +9,7 @@
 .include ../build/sch/inbuf.spice
 .include ../build/sch/keeper.spice
 .include ../build/sch/dly_stage.spice
-.include ../build/sch/tap_inv.spice
+.include ../build/sch/tap_mux.spice
 .include ../build/sch/dly_fine.spice
 .include ../build/sch/pi.spice
 .include ../build/sch/saff.spice
@@ -21,6 +21,7 @@
 .param t_release=5n
 .param t_stop={t_release + 32*5n + 10*period + 1n}
 .csparam t_stop={t_stop}
+.csparam half={vdd/2}
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -43,12 +44,10 @@ ven en 0 {vdd}
 * DUT
 xvq clk_p clk_n en cal_clk rst_n ck0 ck90 ck180 ck270 cal_done cal_err avdd 0 dvdd 0 vicinal_quad
 
-* loads: four flip-flop clock pins on their own supply and 20 fF per output
+* loads: four flip-flop clock pins on their own supply and 20 fF per output. The four
+* flip-flops are one instance with m = 4, which is cheaper to simulate; loads need no mismatch.
 .subckt ck_load ck vload
-xf1 ck 0 0 0 vload vload q1 sky130_fd_sc_hd__dfxtp_1
-xf2 ck 0 0 0 vload vload q2 sky130_fd_sc_hd__dfxtp_1
-xf3 ck 0 0 0 vload vload q3 sky130_fd_sc_hd__dfxtp_1
-xf4 ck 0 0 0 vload vload q4 sky130_fd_sc_hd__dfxtp_1
+xf ck 0 0 0 vload vload q sky130_fd_sc_hd__dfxtp_1 m=4
 cw ck 0 20f
 .ends ck_load
 xl0 ck0 vload ck_load
@@ -56,14 +55,20 @@ xl90 ck90 vload ck_load
 xl180 ck180 vload ck_load
 xl270 ck270 vload ck_load
 
-* measures (vq.measure reads top.txt)
+* measures (vq.measure reads top.txt); the mix nodes and the detector's outputs are saved for
+* reading contention and the search's decisions. pi_quad comes from its flat extraction, where
+* the mix net of instance xck0 is named xck0_mix.
+.save v(xvq.xcore.xpi.xck0_mix) v(xvq.xcore.xpi.xck90_mix) v(xvq.xcore.xpi.xck180_mix)
++ v(xvq.xcore.xpi.xck270_mix) v(xvq.early) v(xvq.late) v(xvq.pd_en)
 .save v(clk_p) v(rst_n) v(cal_done) v(cal_err) v(ck0) v(ck90) v(ck180) v(ck270) v(avdd)
-+ v(xvq.xcore.a) v(xvq.xcore.b) v(xvq.xcore.d) v(xvq.xcore.n0) i(vavdd) i(vdvdd)
-+ v(xvq.tap3) v(xvq.tap2) v(xvq.tap1) v(xvq.cap5) v(xvq.cap4) v(xvq.cap3) v(xvq.cap2) v(xvq.cap1) v(xvq.cap0)
++ v(xvq.xcore.a) v(xvq.xcore.b) v(xvq.xcore.c) v(xvq.xcore.d) v(xvq.xcore.n0) i(vavdd) i(vdvdd)
++ v(xvq.tap4) v(xvq.tap3) v(xvq.tap2) v(xvq.tap1) v(xvq.cap5) v(xvq.cap4) v(xvq.cap3) v(xvq.cap2) v(xvq.cap1) v(xvq.cap0)
 
 * control
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 for the whole circuit when an XSPICE device is present; this restores 7
+set xtrtol=7
 tran 2p $&t_stop 0 10p
 set wr_singlescale
 set wr_vecnames
@@ -72,11 +77,19 @@ let b = v(xvq.xcore.b)
 let d = v(xvq.xcore.d)
 let n0 = v(xvq.xcore.n0)
 let isupply = i(vavdd) + i(vdvdd)
-wrdata top.txt v(clk_p) v(rst_n) v(cal_done) v(cal_err) v(ck0) v(ck90) v(ck180) v(ck270) v(avdd) a b d n0 isupply
+let code_bus = (v(xvq.cap5) gt half)*32 + (v(xvq.cap4) gt half)*16 + (v(xvq.cap3) gt half)*8 + (v(xvq.cap2) gt half)*4 + (v(xvq.cap1) gt half)*2 + (v(xvq.cap0) gt half)
+let tap_bus = (v(xvq.tap4) gt half)*4 + (v(xvq.tap3) gt half)*3 + (v(xvq.tap2) gt half)*2 + (v(xvq.tap1) gt half)
+let mix0 = v(xvq.xcore.xpi.xck0_mix)
+let mix90 = v(xvq.xcore.xpi.xck90_mix)
+let mix180 = v(xvq.xcore.xpi.xck180_mix)
+let mix270 = v(xvq.xcore.xpi.xck270_mix)
+let early = v(xvq.early)
+let late = v(xvq.late)
+let pd_en = v(xvq.pd_en)
+wrdata top.txt v(clk_p) v(rst_n) v(cal_done) v(cal_err) v(ck0) v(ck90) v(ck180) v(ck270) v(avdd) a b v(xvq.xcore.c) d n0 isupply mix0 mix90 mix180 mix270 early late pd_en code_bus tap_bus
 let last = length(v(ck0)) - 1
-let half = v(avdd)[last] / 2
-let code = (v(xvq.cap5)[last] gt half)*32 + (v(xvq.cap4)[last] gt half)*16 + (v(xvq.cap3)[last] gt half)*8 + (v(xvq.cap2)[last] gt half)*4 + (v(xvq.cap1)[last] gt half)*2 + (v(xvq.cap0)[last] gt half)
-let tap = (v(xvq.tap3)[last] gt half)*3 + (v(xvq.tap2)[last] gt half)*2 + (v(xvq.tap1)[last] gt half)
+let code = code_bus[last]
+let tap = tap_bus[last]
 echo "lock_code = $&code"
 echo "lock_tap = $&tap"
 .endc

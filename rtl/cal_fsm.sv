@@ -1,9 +1,9 @@
 // Calibration of the vicinal-quad delay line by a reverse binary search.
-// The search starts from the longest delay, tests taps at code 0 going shorter while the
-// replica reads late, then clears code bits from the top and restores a bit whenever the
-// replica reads early. Each decision takes three calibration clocks because the code must
-// settle through the delay line and the detector's answer passes a two-flop synchroniser.
-// After done (or err) the logic holds still, with the detector gated off.
+// The search starts from the longest delay (tap 4, all ones), tests taps 4, 3 and 2 at code 0
+// going shorter while the replica reads late, then clears code bits from the top and restores a
+// bit whenever the replica reads early. Each decision takes three calibration clocks because
+// the code must settle through the delay line and the detector's answer passes a two-flop
+// synchroniser. After done (or err) the logic holds still, with the detector gated off.
 
 `timescale 1ns / 1ps
 
@@ -14,7 +14,7 @@ module cal_fsm (
     input  logic       early,
     input  logic       late,
     input  logic       ref_div,
-    output logic [2:0] tap,
+    output logic [3:0] tap,
     output logic [5:0] cap,
     output logic       pd_en,
     output logic       done,
@@ -22,6 +22,8 @@ module cal_fsm (
 );
 
   localparam int IdleClocks = 4;
+  localparam logic [3:0] TapLongest = 4'b1000;
+  localparam logic [3:0] TapShortest = 4'b0001;
 
   typedef enum logic [2:0] {
     Idle,
@@ -82,7 +84,8 @@ module cal_fsm (
       else if (idle_count != 3'(IdleClocks)) idle_count <= idle_count + 3'd1;
     end
 
-  assign active = (idle_count != 3'(IdleClocks));
+  // An edge seen this clock counts at once, so the first trial waits one clock less.
+  assign active = (ref_sync[2] != ref_sync[1]) || (idle_count != 3'(IdleClocks));
 
   // decision of the current trial
   logic searching, was_active, tie, reads_early, reads_late, decide, answered;
@@ -101,7 +104,7 @@ module cal_fsm (
     if (!rst_int_n) begin
       state      <= Idle;
       phase      <= '0;
-      tap        <= 3'b100;
+      tap        <= TapLongest;
       code       <= '1;
       cap        <= '1;
       bit_index  <= 3'd5;
@@ -114,7 +117,7 @@ module cal_fsm (
     end else if (!en_sync[1]) begin
       state      <= Idle;
       phase      <= '0;
-      tap        <= 3'b100;
+      tap        <= TapLongest;
       code       <= '1;
       cap        <= '1;
       bit_index  <= 3'd5;
@@ -138,7 +141,7 @@ module cal_fsm (
         Idle: begin
           state <= TapTest;
           phase <= '0;
-          tap   <= 3'b100;
+          tap   <= TapLongest;
           cap   <= '0;
           pd_en <= 1'b1;
         end
@@ -147,12 +150,12 @@ module cal_fsm (
           if (decide) begin
             any_answer <= answered;
             phase      <= '0;
-            if (reads_late && tap == 3'b100) begin
-              tap <= 3'b010;
+            if (reads_late && !tap[1]) begin
+              tap <= tap >> 1;
             end else begin
               // tap 1 is never tested at code 0: its last code trial is that test
               state     <= CodeTrial;
-              tap       <= reads_late ? 3'b001 : tap;
+              tap       <= reads_late ? TapShortest : tap;
               code      <= '1;
               bit_index <= 3'd5;
               cap       <= 6'b011111;
@@ -168,10 +171,12 @@ module cal_fsm (
             if (bit_index != 3'd0) begin
               bit_index <= bit_index - 3'd1;
               cap       <= next_code & ~(6'b1 << (bit_index - 3'd1));
-            end else if (all_early && reads_early) begin
+            end else if (all_early && reads_early && tap == TapLongest) begin
+              // A shorter tap is only searched after the next longer one read late at code 0,
+              // and the taps overlap, so all ones is tested on tap 4 alone.
               state <= OnesTest;
               cap   <= next_code;
-            end else if (!answered || (tap == 3'b001 && next_code == 6'b0 && reads_late)) begin
+            end else if (!answered || (tap == TapShortest && next_code == 6'b0 && reads_late)) begin
               // silent detector, or too short even at the shortest setting
               state <= Failed;
               err   <= 1'b1;

@@ -4,16 +4,16 @@
 * delay line in one row, pi_quad beside the outputs): routed length x 0.12 fF/um for met2 over
 * field with its fringe, rounded up. They are parasitic estimates, not design capacitors.
 
-.subckt quad_core clk_p clk_n en pd_en tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
+.subckt quad_core clk_p clk_n en pd_en tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
 + ck0 ck90 ck180 ck270 early late ref_div avdd avss dvdd dvss
 
 * input buffer
 xinbuf clk_p clk_n en p0 n0 avdd avss inbuf
 
 * delay line: DT1, DF1, DT2 and the replica fine delay DF2
-xdt1 p0 n0 en a ab tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0 avdd avss dly_tune
+xdt1 p0 n0 en a ab tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0 avdd avss dly_tune
 xdf1 a ab en bb b avdd avss dly_fine
-xdt2 b bb en c cb tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0 avdd avss dly_tune
+xdt2 b bb en c cb tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0 avdd avss dly_tune
 xdf2 c cb en db d avdd avss dly_fine
 
 * interpolators

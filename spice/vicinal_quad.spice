@@ -3,24 +3,27 @@
 * The calibration logic runs through d_cosim (Icarus); its outputs reach the analog core
 * through transistor-level sky130_fd_sc_hd buffers on dvdd. Bridge delays: 10 ps into the
 * logic, 50 ps through it, 100 ps edges out of it (a standard cell's), all set here.
+* d_cosim (Icarus) puts the output vector on the port list in declaration order, MSB first:
+* tap[3] (tap 4) lands on d_tap4, checked with a walking-one counter in place of cal_fsm.
 
 .subckt vicinal_quad clk_p clk_n en cal_clk rst_n ck0 ck90 ck180 ck270 cal_done cal_err
 + avdd avss dvdd dvss
 
-xcore clk_p clk_n en pd_en tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
+xcore clk_p clk_n en pd_en tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
 + ck0 ck90 ck180 ck270 early late ref_div avdd avss dvdd dvss quad_core
 
 * calibration logic (d_cosim) and its bridges
 aadc [cal_clk rst_n en early late ref_div] [d_clk d_rst_n d_en d_early d_late d_ref] adc_logic
 .model adc_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 afsm [d_clk d_rst_n d_en d_early d_late d_ref]
-+ [d_tap3 d_tap2 d_tap1 d_cap5 d_cap4 d_cap3 d_cap2 d_cap1 d_cap0 d_pd_en d_done d_err] cal_fsm_cosim
++ [d_tap4 d_tap3 d_tap2 d_tap1 d_cap5 d_cap4 d_cap3 d_cap2 d_cap1 d_cap0 d_pd_en d_done d_err] cal_fsm_cosim
 .model cal_fsm_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"] delay=50p
-adac [d_tap3 d_tap2 d_tap1 d_cap5 d_cap4 d_cap3 d_cap2 d_cap1 d_cap0 d_pd_en d_done d_err]
-+ [l_tap3 l_tap2 l_tap1 l_cap5 l_cap4 l_cap3 l_cap2 l_cap1 l_cap0 l_pd_en l_done l_err] dac_logic
+adac [d_tap4 d_tap3 d_tap2 d_tap1 d_cap5 d_cap4 d_cap3 d_cap2 d_cap1 d_cap0 d_pd_en d_done d_err]
++ [l_tap4 l_tap3 l_tap2 l_tap1 l_cap5 l_cap4 l_cap3 l_cap2 l_cap1 l_cap0 l_pd_en l_done l_err] dac_logic
 .model dac_logic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1e-15
 
 * code and flag buffers
+xbt4 l_tap4 dvss dvss dvdd dvdd tap4 sky130_fd_sc_hd__buf_2
 xbt3 l_tap3 dvss dvss dvdd dvdd tap3 sky130_fd_sc_hd__buf_2
 xbt2 l_tap2 dvss dvss dvdd dvdd tap2 sky130_fd_sc_hd__buf_2
 xbt1 l_tap1 dvss dvss dvdd dvdd tap1 sky130_fd_sc_hd__buf_2
@@ -35,6 +38,7 @@ xbdone l_done dvss dvss dvdd dvdd cal_done sky130_fd_sc_hd__buf_2
 xberr l_err dvss dvss dvdd dvdd cal_err sky130_fd_sc_hd__buf_2
 
 * code bus wiring to both elements
+cw_tap4 tap4 dvss 8f
 cw_tap3 tap3 dvss 8f
 cw_tap2 tap2 dvss 8f
 cw_tap1 tap1 dvss 8f

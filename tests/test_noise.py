@@ -15,7 +15,7 @@ def figures(vn=1e-3, sr=1e10):
 
 def test_variance_counts_every_stage():
     stages = len(noise.Q_PATH)
-    assert stages == 10
+    assert stages == 12
     assert noise.jitter_variance(figures()) == pytest.approx(stages * (1e-3 / 1e10) ** 2)
 
 

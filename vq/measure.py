@@ -203,6 +203,77 @@ def residue_valid(time, replica, inverted_clock, first_tap, fine_tap, level, clo
     return ratio < 1.0, ratio
 
 
+def transition_times(time, value, start_level, end_level):
+    """For each crossing of start_level towards end_level, the time until value first crosses
+    end_level (a rising transition when end_level is higher, else a falling one)."""
+    rising = end_level > start_level
+    starts = crossings(time, value, start_level, rising=rising)
+    ends = crossings(time, value, end_level, rising=rising)
+    durations = []
+    for begin in starts:
+        after = ends[ends > begin]
+        if after.size:
+            durations.append(after[0] - begin)
+    if not durations:
+        raise MeasureError("no complete transition between the two levels")
+    return np.array(durations)
+
+
+def spacing(time, first, second, level, clock_period):
+    """Mean delay from each edge of first to the next like edge of second within half a period,
+    as (rising, falling): an interpolator's input spacing on each edge."""
+    result = []
+    for rising in (True, False):
+        first_edges = crossings(time, first, level, rising=rising)
+        second_edges = crossings(time, second, level, rising=rising)
+        result.append(float(np.mean(delays_after(first_edges, second_edges, clock_period / 2.0))))
+    return tuple(result)
+
+
+def trial_table(time, tap_bus, code_bus, search_on, early, late, replica, inverted_clock, level,
+                min_duration=1e-9):
+    """The search's trials: one row a setting (tap, code) held while search_on is high, with the
+    detector's outputs at the end of the trial and the residue D - N0 on the last N0 edge.
+    Settings held for less than min_duration are the code buffers' skew while the bus changes, or
+    the last code while the detector is gated off, and are left out.
+
+    tap_bus and code_bus are sampled integers; early, late, search_on, replica and inverted_clock
+    are voltages judged against level. Returns a list of dicts (tap, code, start, stop, early,
+    late, residue; residue is None when the trial holds no N0 edge with a D edge beside it)."""
+    time = np.asarray(time, dtype=float)
+    arrays = [np.asarray(x, dtype=float) for x in (tap_bus, code_bus, search_on, early, late,
+                                                    replica, inverted_clock)]
+    if any(a.shape != time.shape for a in arrays) or time.size < 2:
+        raise MeasureError("the trial vectors differ in length from time")
+    tap_bus, code_bus, search_on, early, late, replica, inverted_clock = arrays
+    active = search_on > level
+    if not np.any(active):
+        raise MeasureError("the search never runs")
+    setting = np.round(tap_bus) * 64 + np.round(code_bus)
+    change = np.nonzero((np.diff(setting) != 0) | (np.diff(active.astype(int)) != 0))[0] + 1
+    bounds = np.concatenate(([0], change, [time.size]))
+    d_edges = crossings(time, replica, level, rising=True)
+    n_edges = crossings(time, inverted_clock, level, rising=True)
+    rows = []
+    for first, stop in zip(bounds[:-1], bounds[1:]):
+        if not active[first]:
+            continue
+        last = stop - 1
+        start_time, stop_time = time[first], time[min(stop, time.size - 1)]
+        if stop_time - start_time < min_duration:
+            continue
+        inside = n_edges[(n_edges > start_time) & (n_edges <= stop_time)]
+        residue = None
+        if inside.size and d_edges.size:
+            edge = inside[-1]
+            residue = float(d_edges[np.argmin(np.abs(d_edges - edge))] - edge)
+        rows.append(dict(tap=int(round(tap_bus[first])), code=int(round(code_bus[first])),
+                         start=float(start_time), stop=float(stop_time),
+                         early=bool(early[last] > level), late=bool(late[last] > level),
+                         residue=residue))
+    return rows
+
+
 # benches
 
 def _printed(name, value):
@@ -274,17 +345,57 @@ def pwrdn_figures(path, window=20e-9):
     _printed("istop_ua", istop)
 
 
+def search_report(path, settle_periods=2):
+    """The search's trials and the interpolators' mix transitions of a top-bench waveform, as
+    text for the bench record (no figures)."""
+    waves = read_wrdata(path)
+    time = waves["time"]
+    vdd = float(np.median(wave(waves, "avdd")))
+    level = vdd / 2.0
+    rows = trial_table(time, wave(waves, "tap_bus"), wave(waves, "code_bus"), wave(waves, "pd_en"),
+                       wave(waves, "early"), wave(waves, "late"), wave(waves, "d"),
+                       wave(waves, "n0"), level)
+    print("trial tap code start_ns early late residue_ps")
+    for number, row in enumerate(rows, 1):
+        residue = "-" if row["residue"] is None else f"{row['residue'] * 1e12:.1f}"
+        print(f"{number} {row['tap']} {row['code']} {row['start'] * 1e9:.2f} "
+              f"{int(row['early'])} {int(row['late'])} {residue}")
+    clock_period = period(crossings(time, wave(waves, "clk_p"), level, rising=True))
+    done = crossings(time, wave(waves, "cal_done"), level, rising=True)
+    start = (done[-1] if done.size else time[0]) + settle_periods * clock_period
+    window = time >= start
+    t = time[window]
+    pairs = [("I (A to B)", "a", "b"), ("Q (C to N0)", "xvq.xcore.c", "n0")]
+    print("spacing rising_ps falling_ps (after lock)")
+    for label, first, second in pairs:
+        if first in waves or f"v({first})" in waves:
+            rise, fall = spacing(t, wave(waves, first)[window], wave(waves, second)[window], level,
+                                 clock_period)
+            print(f"{label} {rise * 1e12:.1f} {fall * 1e12:.1f}")
+    print("mix fall_20_80_ps rise_20_80_ps (after lock)")
+    for name in ("mix0", "mix90", "mix180", "mix270"):
+        value = wave(waves, name)[window]
+        falls = transition_times(time[window], value, 0.8 * vdd, 0.2 * vdd)
+        rises = transition_times(time[window], value, 0.2 * vdd, 0.8 * vdd)
+        print(f"{name} {np.mean(falls) * 1e12:.1f} {np.mean(rises) * 1e12:.1f}")
+
+
 def main(argv):
-    """python3 -m vq.measure top|pwrdn [FILE]: a relative FILE is taken in $SIGNOFF_DIR."""
-    if len(argv) not in (1, 2) or argv[0] not in ("top", "pwrdn"):
-        print("usage: python3 -m vq.measure top|pwrdn [WAVEFORM_FILE]", file=sys.stderr)
+    """python3 -m vq.measure top|pwrdn|search [FILE]: a relative FILE is taken in $SIGNOFF_DIR.
+    search prints the trial table and mix transitions of a top-bench waveform (no figures)."""
+    if len(argv) not in (1, 2) or argv[0] not in ("top", "pwrdn", "search"):
+        print("usage: python3 -m vq.measure top|pwrdn|search [WAVEFORM_FILE]", file=sys.stderr)
         return 2
+    if argv[0] == "search":
+        argv = [argv[0], argv[1] if len(argv) == 2 else "top.txt"]
     path = Path(argv[1] if len(argv) == 2 else f"{argv[0]}.txt")
     if not path.is_absolute():
         path = Path(os.environ.get("SIGNOFF_DIR", ".")) / path
     try:
         if argv[0] == "top":
             top_figures(path)
+        elif argv[0] == "search":
+            search_report(path)
         else:
             pwrdn_figures(path)
     except MeasureError as error:

@@ -13,13 +13,13 @@ import re
 import sys
 from pathlib import Path
 
-# stages of the Q path at the typical lock at 0.8 GHz (inbuf, DT1 and DT2 at tap 2, DF1, the
+# stages of the Q path at the typical lock at 0.8 GHz (inbuf, DT1 and DT2 at tap 3, DF1, the
 # interpolator): (noise copy, slew node)
 Q_PATH = (
     [("fine", "fine")] * 2            # inbuf, both stages counted as its output stage
-    + [("stage", "stage")] * 2 + [("tap", "tap")]
+    + [("stage", "stage")] * 3 + [("tap", "tap")]
     + [("fine", "df")]
-    + [("stage", "stage")] * 2 + [("tap", "tap")]
+    + [("stage", "stage")] * 3 + [("tap", "tap")]
     + [("pi", "pi")]
 )
 
