@@ -13,7 +13,7 @@ CORNER ?= tt
 
 .PHONY: all netlist rtl sim test pytest logic signoff clean bench-inbuf bench-dly-tune bench-pd bench-pi
 
-all: netlist rtl
+all: netlist rtl layout
 
 # leaf schematics to subcircuits
 netlist: $(NETLISTS)
@@ -31,9 +31,22 @@ build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+# drawn interpolator core: GDS from the Magic script, remade on every call
+.PHONY: layout
+layout:
+	@mkdir -p build/layout && rm -f build/layout/pi_quad.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/pi_quad.tcl </dev/null >build/layout/pi_quad.log 2>&1 || { cat build/layout/pi_quad.log; exit 1; }
+	@test -s build/layout/pi_quad.gds || { echo "magic wrote no build/layout/pi_quad.gds"; exit 1; }
+
 # the top bench at typical and 0.8 GHz
 sim: all
 	signoff sim signoff/vicinal_quad.toml top --corner tt --at fclk=800e6
+
+# each tap forced and trimmed at typical (the taps bench)
+.PHONY: bench-taps
+bench-taps: all
+	signoff sim signoff/vicinal_quad.toml taps --corner tt
 
 # block benches (records in doc/, not sign-off rows); CORNER=tt by default
 bench-inbuf: netlist
@@ -42,9 +55,11 @@ bench-inbuf: netlist
 	$(PYTHON) tools/run_block.py ff benches/blocks/inbuf_pwrdn.sp
 
 bench-dly-tune: netlist
-	$(PYTHON) tools/run_block.py tt benches/blocks/dly_tune_sweep.sp fclk=0.8e9 dt=70e-12 codes=1
-	$(PYTHON) tools/run_block.py ss benches/blocks/dly_tune_sweep.sp fclk=0.5e9 dt=133e-12 codes=0
-	$(PYTHON) tools/run_block.py ff benches/blocks/dly_tune_sweep.sp fclk=0.5e9 dt=51e-12 codes=0
+	$(PYTHON) tools/run_block.py tt benches/blocks/dly_tune_sweep.sp fclk=0.5e9 codes=1
+	$(PYTHON) tools/run_block.py tt benches/blocks/dly_tune_sweep.sp fclk=0.8e9 codes=0
+	for corner in tt ss ff ss_hot ff_cold ff_hot_lowv ss_rc_low ff_rc_high; do \
+	  $(PYTHON) tools/run_block.py $$corner benches/blocks/dly_rules.sp fclk=0.5e9 || exit 1; \
+	done
 	$(PYTHON) tools/run_block.py ff benches/blocks/dly_tune_park.sp
 
 bench-pi: netlist

@@ -24,8 +24,8 @@ Plan review
        ss and 0.5 GHz, where the search picks tap 2, A and B swap rails and ck90 - ck0 reads
        -90 deg with done set.
      - Tap 2's multiplexer takes the other rail's stage-2 node, so every tap keeps one parity.
-     - ``make bench-dly-tune`` checks the output polarity at every tap and code. The top bench
-       with each tap forced is not yet built.
+     - ``make bench-dly-tune`` checks the output polarity at every tap and code; the
+       ``polarity`` row of ``signoff/crossings.toml``; the taps bench forces each tap (RV9).
    * - DR2
      - serious
      - The detector's outputs were named the wrong way round, so the search shortened the line
@@ -45,8 +45,8 @@ Plan review
      - Three taps and a 5-bit code could not reach 100 to 800 ps with a small enough step, and
        missed 0.5 GHz at ff.
      - 6-bit code; reach and step rules stated on the replica R(k, c) with the corner spread.
-     - ``make bench-dly-tune`` (coverage, largest step) at tt, ss and ff; the function rows at ff
-       and 0.5 GHz.
+     - The rows of ``signoff/crossings.toml`` (reach, step, overlap) at the corners and
+       crossings; the function rows at ff and 0.5 GHz.
    * - DR5
      - serious
      - The input buffer's rail skew enters ck90 - ck0 at half weight and was not budgeted: an
@@ -61,8 +61,8 @@ Plan review
        end could lock at R = 3T/2 with I and Q swapped.
      - No-aliasing rules: R(3, 0) at ss stays below one period at 0.8 GHz, and each tap's code
        span stays below twice its code-0 delay.
-     - ``make bench-dly-tune`` rule checks; ``function`` and ``function_tt`` rows (quad_ok) at
-       every corner and both frequencies.
+     - ``no_alias`` and ``span`` rows of ``signoff/crossings.toml``; ``function`` and
+       ``function_tt`` rows (quad_ok) at every corner and both frequencies.
    * - DR7
      - serious
      - Gating the detector's clocks in series made each sense amplifier sample one gate delay
@@ -83,8 +83,7 @@ Plan review
      - The CPU time of one CI run could exceed 240 core-minutes.
      - Top bench timed; the detector's offset search runs in one ngspice session per sample;
        faults aimed at short benches.
-     - CPU times recorded in the README. Not met: a top run takes about 24 min of CPU alone
-       (ngspice cuts trtol to 1 with XSPICE devices present), against the planned 15 min.
+     - CPU times recorded in the README (see RV4).
    * - DR10
      - serious
      - The reverse search never applied all-ones, so a line too short for the clock ended done
@@ -139,6 +138,93 @@ Second review of the plan
      - serious
      - In power-down both rails park at one level and the cross-coupled pairs of the delay
        elements and fine delays fight their drivers, eight static paths.
-     - One keeper cell with an enable, used by inbuf, dly_fine and dly_tune, disabled while en
-       is low.
+     - One keeper cell with an enable, used by inbuf and dly_fine, disabled while en is low. The
+       tunable elements have no keeper since the four-stage line, so nothing there fights.
      - ``ipd`` row (ff, clock stopped high and low).
+
+Review of the first landing
+---------------------------
+
+The first landing was read as netlists, bench records and CI figures, and the revised plan went
+to one more reviewer. Every row below names what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - RV1
+     - serious
+     - The tri-state tap multiplexer and the real loads left R(1, 0) at 626 to 726 ps at ss
+       against half a period of 625 ps: no lock at ss and 0.8 GHz.
+     - Transmission-gate multiplexer into one output inverter a rail, no keeper on the element
+       outputs, and a faster fine delay (Wn 2.4 / Wp 8.0 um, with inbuf's output stage).
+       R(1, 0) is 591 ps at ss and 586 ps at ss_hot on the rules deck.
+     - ``reach_short`` row of ``signoff/crossings.toml`` (ss, ss_hot, ss_rc_low); ``function``
+       rows at ss and 0.8 GHz.
+   * - RV2
+     - serious
+     - On taps 2 and 4 the A and C edges start from the other rail's falling edge, so the
+       complementary-edge skews of inbuf and DF1 enter ck90 - ck0.
+     - inbuf's output stage stays an exact copy of DF1 with equal loads; a taps bench.
+     - ``taps_*`` rows (each tap forced at tt); ``function_ss_tap2`` and ``phase_error_ss_tap2``
+       rows; the phase-error rows at ff, where the search stops on tap 4. Taps 2 and 4 still
+       show several times the error of taps 1 and 3, within the limit: 3.74 deg at ff and
+       0.8 GHz on tap 4 is the largest figure of the top bench.
+   * - RV3
+     - serious
+     - At tt and 0.8 GHz the search took tap 1 with code 32: 3.66 mA.
+     - R(3, 0) at tt between 540 and 620 ps, so that 0.8 GHz locks on tap 3 with a low code.
+     - ``power_tap`` row of ``signoff/crossings.toml``; ``idd`` row; lock_tap and lock_code
+       printed by the top bench.
+   * - RV4
+     - serious
+     - A top run took 24 CPU minutes, one CI run 279 CPU minutes.
+     - ``set xtrtol=7`` and the load flip-flops as one m = 4 instance, shown against the old
+       settings on one netlist (0.037 deg, 0.05 %). The 10 ps step limit stays.
+     - CPU times in the top bench's record and the README. Not met: a top run takes about
+       1040 to 1080 CPU s at tt, 0.8 GHz against 600 s, because the four-stage line is larger.
+   * - RV5
+     - serious
+     - Temperature and supply change after the single calibration move R by 50 to 200 ps.
+     - Drift rows that lock at one end and measure at the other.
+     - Not yet: listed in ``signoff/pending`` (drift_rows).
+   * - RV6
+     - serious
+     - The mismatch bench held a code from an earlier netlist.
+     - The held code is the top bench's lock at tt and 0.8 GHz on the same netlist, and every
+       sample prints held_residue_ratio.
+     - ``held_residue`` row (30 samples, at most 1).
+   * - RV7
+     - serious
+     - Gating cal_clk after done would stop the en synchroniser, so a stopped and restarted
+       clock keeps a stale code.
+     - en, recalibration and override synchronised on the ungated clock; the gate opens while
+       done is low or any request is active.
+     - Not yet: the clock gate and the requests come with the rest of the logic, listed in
+       ``signoff/pending``. Today cal_clk is never gated.
+   * - RV8
+     - serious
+     - With three taps the span at ss reaches 2.2 R(3, 0): the first code trial at 0.5 GHz
+       passes one period.
+     - A fourth stage and tap, stage 2 at half weight, and a load on the tap-4 input switched in
+       with tap 4 alone, so that tap 4 stays out of the band at ss.
+     - ``span``, ``no_alias`` and ``reach_long`` rows of ``signoff/crossings.toml``; function
+       rows at ss and 0.5 GHz.
+   * - RV9
+     - serious
+     - Only ss between about 0.54 and 0.7 GHz picks tap 2, which no row ran.
+     - A taps bench forcing each tap at tt; top rows at ss where the search takes tap 2 (0.68 GHz with the kept delay line).
+     - ``taps_*``, ``function_ss_tap2`` and ``phase_error_ss_tap2`` rows.
+   * - RV10
+     - minor
+     - The crossings that were run were not the ones the specification names.
+     - Every block's shortest bench run once at ss_hot, ff_cold, ff_hot_lowv, ss_rc_low and
+       ff_rc_high; the delay line, mended at ss_hot, keeps its rules as a configuration of the
+       crossings.
+     - Block records (input buffer, detector, interpolator, delay line); ``signoff/crossings.toml``.
+       One rule is unmet there: the largest chosen step at ff_rc_high (1.06 of Dt/2), listed.

@@ -26,66 +26,94 @@ calibrated when D = N0, that is when the replica DT1 + DF1 + DT2 + DF2 spans hal
 
 ## Results
 
-Every figure below comes from the transistor-level schematic (xschem leaves and SPICE parents,
-junction areas given, estimated wire loads), with the calibration logic in d_cosim, judged by
-`signoff run signoff/vicinal_quad.toml` in a clean clone of this tree's first full run
-(ss and tt at 0.5 GHz, pwrdn, mismatch, noise, logic, the planted fault) and by
-`signoff sim signoff/vicinal_quad.toml top` for tt and ff at 0.8 GHz and ff at 0.5 GHz, whose
-runs in that first CI run had hit the bench's time limit (raised since). No layout exists yet,
-so no figure is extracted. That first CI run ended SIGNOFF FAIL only because three top runs hit
-the bench's 40 minute limit; the limit is now 100 minutes, and `signoff/pending` lists every row
-that is unmet or not built, so a run is signed off as SIGNOFF OPEN at best until those rows are
-met.
+Every figure below comes from transistors with the calibration logic in d_cosim: the drawn
+interpolator core pi_quad from its C-only extraction, and every other block from its schematic
+(xschem leaves and SPICE parents, junction areas given, estimated wire loads between blocks).
+The phase-error and duty rows are therefore the specification's rows on extracted transistors
+for the drawn core. The figures come from `signoff sim` runs of this netlist (benches top,
+taps, pwrdn, noise, crossings' dly), made before the final CI run; the CI run
+(`.ci/run` in a clean clone) judges the same netlist and is recorded under "CI" below.
 
-| row | limit | tt 0.5 GHz | tt 0.8 GHz | worst over corners | status |
-|---|---|---|---|---|---|
-| function_tt (quad_ok) | 1 | 1 | 1 | 1 | met |
-| function (quad_ok) | 1 at tt, ss, ff | 1 | 1 | 0 at ss, 0.8 GHz | pending: no lock at ss, 0.8 GHz |
-| phase_error | <= 4 deg | 0.05 | 1.54 | 42.3 at ss, 0.8 GHz (no lock); 1.54 (tt, 0.8 GHz) where it locks; ff 0.41 / 0.92 at 0.5 / 0.8 GHz | pending |
-| duty_i | 47 to 53 % | 49.8 | 49.2 | 49.2 to 50.7 | met |
-| duty_q | 47 to 53 % | 49.8 | 49.9 | 48.1 (ss, 0.8 GHz, unlocked) to 49.9; 49.3 at ff, 0.8 GHz | met |
-| lock_cycles | <= 32 | 25.5 | 28.5 | no lock at ss, 0.8 GHz | pending |
-| lock_valid | 1 | 1 | 1 | 0 at ss, 0.8 GHz | pending |
-| idd (tt, 0.8 GHz) | <= 3 mA | | 3.66 | | pending: locks on tap 1 with 32 caps |
-| ipd (ff, 1.98 V, 100 C) | <= 20 uA | | | 11.9 (clock stopped high and low) | met |
-| sigma (tt, 0.8 GHz, 30 samples) | <= 1.5 deg | | 0.92 | | met |
-| sigma_stretch | <= 1.0 deg (stretch) | | 0.92 | | met |
-| phase_noise (estimate from .noise) | <= -150 dBc/Hz (stretch) | | -136.1 | -131.9 at ss | missed (stretch, gates nothing) |
-| model_agreement | <= 1 deg | | | | pending: no model yet |
-| logic_bench | 0 failures | | | 0 | met |
-| logic_reset | 0 unknown outputs | | | 0 | met |
-| flow_violations, flow_setup, flow_hold | 0, >= 0, >= 0 | | | | pending: no flow yet |
+| row | limit | tt 0.5 / 0.8 GHz | ss 0.5 / 0.8 GHz | ff 0.5 / 0.8 GHz | worst | status |
+|---|---|---|---|---|---|---|
+| function_tt, function (quad_ok) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 | met |
+| phase_error | <= 4 deg | 1.89 / 0.49 | 0.28 / 0.20 | 3.02 / 3.74 | 3.74 (ff, 0.8 GHz, tap 4) | met |
+| duty_i | 47 to 53 % | 50.24 / 50.49 | 50.16 / 50.35 | 50.27 / 50.24 | 50.49 | met |
+| duty_q | 47 to 53 % | 48.81 / 49.76 | 49.97 / 49.95 | 48.16 / 47.48 | 47.48 (ff, 0.8 GHz) | met |
+| lock_cycles | <= 32 | 24.5 / 27.5 | 27.5 / 30.5 | 24.5 / 24.5 | 30.5 | met |
+| lock_valid (code_valid) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 | met |
+| lock tap, code (printed) | | 4, 18 / 3, 5 | 3, 9 / 1, 0 | 4, 51 / 4, 12 | | |
+| idd (tt, 0.8 GHz) | <= 3 mA | - / 2.72 | | | 2.72 | met |
+| ipd (ff, 1.98 V, 100 C, clock stopped high and low) | <= 20 uA | | | 16.9 | 16.9 | met |
+| sigma (tt, 0.8 GHz, 30 samples) | <= 1.5 deg | | | | in the CI run | see CI |
+| sigma_stretch | <= 1.0 deg (stretch) | | | | in the CI run | see CI |
+| phase_noise (estimate from .noise, 0.8 GHz) | <= -150 dBc/Hz (stretch) | - / -138.1 | - / -133.0 | - / -143.1 | -133.0 (ss) | missed (stretch, gates nothing) |
+| model_agreement | <= 1 deg | | | | | pending: no model yet |
+| logic_bench, logic_reset | 0, 0 | | | | 0, 0 | met |
+| flow_violations, flow_setup, flow_hold | 0, >= 0, >= 0 | | | | | pending: no flow yet |
 
-The planted fault (the 90 degree interpolator's enable tied high) raises the power-down current
-past its limit and is caught by the ipd row.
+Rows of the project's own configurations, at the specification's limits or at the
+architecture's delay-line rules:
+
+| row | limit | figure | status |
+|---|---|---|---|
+| function_ss_tap2, phase_error_ss_tap2 (ss, 0.68 GHz, where the search takes tap 2) | 1; <= 4 deg | 1; 0.31 deg (tap 2, code 2; duty 50.01 / 49.76 %) | met |
+| taps_* (tt, each tap forced and trimmed; tap 4 at 0.6 GHz) | <= 4 deg; 47 to 53 % | phase error 0.72, 1.97, 0.54, 2.07 deg on taps 1 to 4; duty 48.56 to 50.63 % | met |
+| held_residue (30 samples) | <= 1 | in the CI run | see CI |
+| crossings: reach_short, reach_long, no_alias, span, overlap, polarity, power_tap | section 3 rules | R(1, 0) 591 ps at ss; R(4, 63) 1064 ps at ff_cold; R(3, 0) 555 ps at tt | met |
+| crossings: step | <= 1 of Dt/2 | 1.06 at ff_rc_high | pending (see `signoff/pending`) |
+| pi_quad: phase_error (interp bench, extracted core alone) | <= 4 deg | in the CI run | see CI |
+
+At ff the reverse search stops on tap 4 at 0.8 GHz as well as at 0.5 GHz, because R(4, 0) at ff
+(515 ps) is already shorter than half a period at 0.8 GHz. Taps 2 and 4 start A and C from the
+other rail's falling edge, so the complementary-edge skews of the input buffer and DF1 enter the
+phase error there (RV2): 3.74 deg and 47.48 % on Q at ff and 0.8 GHz are the thinnest margins of
+the macro.
+
+The planted circuit fault (the 90 degree interpolator's enable tied high, in the schematic and
+the drawn core alike) raises the power-down current past its limit and is caught by the ipd row.
+The planted layout fault (ck90's input lines crossed in the drawn row) is caught by LVS in the
+pi_quad configuration.
 
 ![outputs after lock](doc/top_tt_0p5ghz.png)
 
 The plot (made by `tools/plot_top.py` from the top bench's waveform at tt and 0.5 GHz in the
-first CI run) shows the four outputs rail to rail in the order 0-90-180-270 after lock, and
-cal_done rising about 26 calibration clocks after rst_n.
+`signoff sim` run above) shows the four outputs rail to rail in the order 0-90-180-270 after lock,
+and cal_done rising 24.5 calibration clocks after rst_n.
 
-CPU time, one thread: the top bench about 24 min at tt and 0.8 GHz (longer at ff, and longer
-again when six run together), which misses the 15 min planned; a mismatch sample (signal path
-and detector search) 1 to 3 min; the noise estimate about 4 min; the block benches 13 s
-(inbuf) to 580 s (a full delay-line sweep).
+![pi_quad layout](doc/pi_quad_layout.png)
+
+The interpolator core is 89.8 x 20.1 um: a dummy, ck0, ck90, ck270, ck180 and a dummy in one row,
+the two branches of each interpolator interleaved finger by finger (layout record in
+`doc/layout_pi_quad.md`).
+
+CPU time, one thread, from the runs above: a top run 1100 to 1300 s (1128 s on average over six
+runs sharing the machine), which misses the 600 s planned; the taps bench 1023 s for its four
+taps; a mismatch sample about 146 s (two samples in 292 s); the delay-line rules deck 110 to 150 s a corner; the pi_quad
+interp bench about 20 s a run. The full CI run on this netlist is timed below.
 
 ## Tools and commands
 
 The project needs the machine's `signoff` command (sign-off of every row of the
-specification), ngspice with XSPICE and d_cosim for Icarus, Icarus Verilog, xschem, the sky130A
-kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and GNU make. Only a run of
-`signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
-failing item stands in `signoff/pending` with its reason.
+specification), ngspice with XSPICE and d_cosim for Icarus, Icarus Verilog, xschem, Magic,
+netgen and KLayout (the drawn core and its DRC, LVS and extraction), the sky130A kit under
+`$PDK_ROOT`, Python 3 with numpy and pytest, and GNU make. Only a run of `signoff run` whose last
+line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in
+`signoff/pending` with its reason.
 
 | command | what it does |
 |---|---|
-| `make sim` | netlists the leaves, compiles the logic and runs the top bench at typical and 0.8 GHz, printing its figures |
+| `make all` | netlists the leaves, compiles the logic and draws pi_quad (`build/layout/pi_quad.gds`) |
+| `make sim` | builds everything and runs the top bench at typical and 0.8 GHz, printing its figures |
 | `make test` | builds everything from source, runs the pytest tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
-| `make bench-inbuf`, `make bench-dly-tune`, `make bench-pd`, `make bench-pi` | block benches, whose results are recorded in `doc/` |
+| `make bench-inbuf`, `make bench-dly-tune`, `make bench-pd`, `make bench-pi`, `make bench-taps` | block benches, whose results are recorded in `doc/` |
+| `make layout` | the Magic script of the drawn core alone |
 | `make logic` | the Icarus bench of the calibration logic alone |
 
-CI (`.ci/run`) installs what the project uses and runs `make test`.
+The configurations are `signoff/vicinal_quad.toml` (the whole circuit, every locked row),
+`signoff/pi_quad.toml` (the drawn core alone: DRC, LVS, extraction and its own phase-error row)
+and `signoff/crossings.toml` (the delay line's rules at the corners and at the crossings of the
+specification's ranges). CI (`.ci/run`) installs what the project uses and runs `make test`.
 
 ## Signal interface
 
@@ -108,7 +136,8 @@ input clock already running; the code then stays fixed.
 
 ## Key parameters
 
-Figures from the runs above (schematic).
+Figures from the runs above (drawn core extracted, the rest schematic), or from the block
+benches where named.
 
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
@@ -116,26 +145,28 @@ Figures from the runs above (schematic).
 | supply avdd, dvdd | 1.62 | 1.8 | 1.98 | V |
 | temperature | -20 | 27 | 100 | C |
 | calibration clock | | 200 | | MHz |
-| lock time, tt | | 25.5 to 28.5 | 32 | calibration clocks |
-| supply current at 0.8 GHz, tt (load flip-flops excluded) | | 3.66 (over the limit, pending) | 3 | mA |
-| power-down current, ff, 1.98 V, 100 C | | 11.9 | 20 | uA |
-| current with en high and the clock stopped, ff (no limit) | | 2110 | | uA |
-| I/Q phase-error sigma, tt, 0.8 GHz | | 0.92 | 1.5 | deg |
-| fine delay Dt (tt, ss, ff) | 53 | 69 | 98 | ps |
+| lock time over corners | 24.5 | 27.5 (tt, 0.8 GHz) | 30.5 | calibration clocks |
+| I/Q phase error after calibration, over corners | | 0.49 (tt, 0.8 GHz) | 3.74 | deg |
+| supply current at 0.8 GHz, tt (load flip-flops excluded) | | 2.72 | 3 | mA |
+| power-down current, ff, 1.98 V, 100 C | | 16.9 | 20 | uA |
+| current with en high and the clock stopped, ff (no limit) | | 2190 | | uA |
+| fine delay Dt on the replica chain (ff, tt, ss; delay-line rules deck) | 40 | 51 | 75 | ps |
+| shortest and longest replica R(1, 0) at ss, R(4, 63) at ff_cold (rules deck) | | 591, 1064 | | ps |
 | detector tie zone, tt (block bench) | | 1 | | ps |
+| pi_quad area | | 1805 | | um2 |
 
 ## Views
 
 | view | block | status |
 |---|---|---|
-| schematic | inbuf, keeper, dly_stage, tap_inv, dly_fine, pi, saff (xschem, `xschem/`) | first cut, simulated |
-| schematic | dly_tune, pi_quad, pd, quad_core, vicinal_quad (SPICE, `spice/`) | first cut, simulated |
-| RTL | cal_fsm (`rtl/cal_fsm.sv`) | simulated in Icarus and in ngspice through d_cosim |
+| schematic | inbuf, keeper, dly_stage, tap_mux, dly_fine, pi, saff (xschem, `xschem/`) | simulated at tt, ss, ff and the crossings |
+| schematic | dly_tune, pi_quad, pd, quad_core, vicinal_quad (SPICE, `spice/`) | simulated at tt, ss, ff |
+| RTL | cal_fsm (`rtl/cal_fsm.sv`), four taps | simulated in Icarus and in ngspice through d_cosim |
 | model | real-number model of phase error and duty cycle | not built |
-| layout | pi_quad (Magic Tcl) | not drawn |
-| extraction | pi_quad | not done |
-| DRC | pi_quad | not run |
-| LVS | pi_quad | not run |
+| layout | pi_quad (`layout/pi_quad.tcl`, Magic) | drawn, 89.8 x 20.1 um |
+| extraction | pi_quad, C only | simulated in every bench of the whole circuit |
+| DRC | pi_quad (KLayout deck and Magic rules) | clean |
+| LVS | pi_quad (Magic and netgen) | match |
 | flow | cal_fsm through the kit's OpenROAD flow | not run |
 
 ## Files
@@ -144,9 +175,16 @@ Figures from the runs above (schematic).
 |---|---|
 | `xschem/` | leaf schematics and the keeper's symbol; netlisted by make into `build/sch/` |
 | `spice/` | hand-written parents: dly_tune, pi_quad, pd, quad_core, vicinal_quad |
+| `layout/` | the Magic script of the drawn interpolator core |
 | `rtl/`, `tb/` | cal_fsm and its Icarus bench |
-| `benches/` | top, pwrdn, mismatch and noise benches; block benches in `benches/blocks/` |
-| `vq/` | phase, duty-cycle, current and noise measurements (pytest tests in `tests/`) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet records, design review, design failures |
-| `tools/` | the block-bench runner and the logic bench's command |
+| `benches/` | top, pwrdn, mismatch, taps, noise and interp benches; block benches in `benches/blocks/` |
+| `vq/` | phase, duty-cycle, current, search and noise measurements (pytest tests in `tests/`) |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | bench and layout records, design review, design failures |
+| `tools/` | the block-bench runner, the logic bench's command and the plot scripts |
+
+## CI
+
+`.ci/run` in a clean clone runs `make test`: the build, the pytest tests, then `signoff run` on
+`signoff/crossings.toml`, `signoff/pi_quad.toml` and `signoff/vicinal_quad.toml` in turn.
+The wall time of the last full run on this netlist is not recorded yet.

@@ -128,3 +128,104 @@ come from schematic simulations in ngspice (block benches under `benches/blocks/
   cleared the search locked with D about 30 ps before N0 (residue at 86 % of its allowance).
   Fix: the detector's own design (see its bench record) narrowed the tie zone; with it the
   residue is 6 % of the allowance at tt.
+
+## Interpolator core layout
+
+- **Inputs coupled to each other and to mix.** The first drawing of pi_quad had the a, b and mix
+  tracks next to each other in the gate channel, which gave 2.1 fF from a to b and 2.2 fF from b
+  to mix in the C-only extraction. Fix: a quiet track between each pair (a, vss tie, b, en,
+  mix). In the present drawing the couplings are 0.90 fF (a to b) and 0.35 fF (b to mix).
+- **An output coupled into its neighbour's input.** Each output's met3 line ran 5.5 um from the
+  input line of the pi to its right, with 0.13 fF between them. ck0 saw c switching there and
+  ck90 saw cb, so I and Q differed, and the interp bench gave 0.21 deg at ss and 0.8 GHz
+  (extracted layout, `signoff sim signoff/pi_quad.toml interp`). Fix: a met3 shield to vss at
+  every boundary between two pi. The bench now gives at most 0.0017 deg at every corner.
+- **Drawn inputs lengthen Dt.** In the first drawing each pi input carried 7.5 fF of wire
+  besides its gates, and the interp bench's Dt grew from 74.5 ps on the schematic to 98.2 ps
+  extracted (tt, 0.8 GHz). Cause: the met3 input line and met2 tracks that ran across the whole
+  pi. Fix, in part: every local track now ends at its last via, which leaves 5.4 fF and a Dt of
+  89.9 ps at tt and 119.9 ps at ss (99.1 ps on the schematic). Not yet fixed: the input buffer's
+  bench still assumes 4 fF per interpolator input, and the delay line's shortest replica, which
+  already misses half a period at ss and 0.8 GHz, grows with Dt once the top bench simulates
+  the layout.
+- **Transmission-gate multiplexer no faster than the tri-state one.** The four-stage element with
+  one transmission gate a tap into one output inverter gave R(1, 0) of 664 to 688 ps at ss over
+  nine sizings (copies of the delay-line rules deck, tap 1, code 0), against 646 ps for the
+  committed tri-state netlist in the same chain and 600 ps required. Cause: the gate and the
+  inverter are two stages, and the shared node they add loads the stage node. Not fixed: the
+  transmission-gate multiplexer is kept for its single edge rate, and the reach row at ss stays
+  unmet (delay-line bench record).
+- **Equal banks on four stages.** With the same bank on every stage the tap-4 span at tt was
+  1370 ps against 2 R(4, 0) of 1304 ps (span margin -66 ps, rules deck, tt), and any slope low
+  enough for the span rule at ss left R(4, 63) short of 1050 ps at ff. Half-weight banks on
+  stages 2 to 4 gave 948 ps at ff. Fix: stage 2 at half weight, stages 1, 3 and 4 at full
+  weight, and a 32 fF load on the tap-4 inputs, switched in by tap 4 alone, that keeps tap 4 out
+  of the band at ss (R(4, 0) 1056 ps at ss, R(4, 63) 1096 ps at ff, rules deck).
+- **Rise and fall apart on odd taps.** With Wp = 2 Wn in the stages, DT1's tap-1 rise and fall
+  were 139 and 180 ps at tt (201 and 268 ps at ss). Taps 1 and 3 pass an odd number of stages and
+  keep one stage's imbalance, which shifts the duty cycle of A and B. Wp = 3 Wn in the stages
+  and 2.25 Wn in the output inverter held it within 7 ps at tt, but at ss fall lagged rise by 9 to
+  19 ps at the codes the search picks and by 33 ps on tap 4. Fix: Wp = 1.67 Wn in the output
+  inverter, whose strong pull-down offsets the slower edges the stages hand on at ss (figures in
+  the delay-line bench record).
+- **Block bench at 20 CPU s a point.** The delay-line sweep limited the step to 5 ps over three
+  periods after 3 ns of settling, 2200 time points a point. Fix: one period after 1 ns, a 10 ps
+  limit (R reads 1.5 ps longer) and 5 ns after the last edge, so that tap 4 at code 63 still
+  settles at ss: about 6 CPU s a point.
+- **Short code list missed the largest step.** The rules deck took tap 4's steps at the LSB and
+  the carries up to 31 to 32 (21.5 ps at tt), but the sweep over every code put the largest step
+  at 55 to 56 (24.7 ps at tt): the stage delay per unit grows with the code as the edges slow.
+  At ss the 31-to-32 step alone was 48 ps against Dt/2 of 53 ps. Fix: 55 to 56 joins both code
+  lists, and the stage driver went from Wn 1.5 to 1.6 um a finger, which gave 44 ps at ss with
+  55 to 56 included.
+
+## Calibration logic and top level with four taps
+
+- **Nine decisions took 30.7 calibration clocks.** With four taps the longest search (taps 4, 3
+  and 2 late, then six code bits) locked 30.7 clocks after reset release in the logic bench,
+  against 29 planned. Cause: the clock monitor flagged the input clock as running one clock
+  after its synchroniser saw an edge, and the first trial waited for it. Fix: an edge seen in
+  the current clock counts at once. The same case now takes 29.7 clocks from the release (29
+  from the first clock edge).
+- **A waveform vector named c.** Two top runs (tt at 0.8 GHz and ss at 0.6 GHz, about 17 CPU
+  minutes each) ended with "Vectors v(clk_p) and c have different lengths" and wrote no
+  waveform, after `let c = v(xvq.xcore.c)` was added for the Q interpolator's input. The vector
+  c did not hold the node's waveform. Fix: wrdata takes v(xvq.xcore.c) directly. A 12 ns copy
+  of the deck under `signoff sim` (about 70 s) shows whether wrdata writes before a long run.
+- **Top bench over its CPU budget.** With `xtrtol=7` and the loads as one m = 4 instance the
+  top bench took 1082 s at tt and 0.8 GHz (first four-stage line) against 1809 s with the old
+  settings, and 1078 s on the present line, against the 600 s budget. Cause: the four-stage
+  elements, whose stage count grew by a third. Not fixed: the settings are used up, and the
+  10 ps step limit stays.
+- **The detector's gating moves the lock point.** At tt the search read D - N0 = +2.5 ps at
+  the final code, and after lock, with pd_en low, the same code gave -3.3 ps (the first
+  four-stage line: +5.5 ps against -0.2 ps). D moves about 6 ps earlier once the detector is
+  gated off. Not analysed or fixed. It fits in the residue allowance at tt, but the residue
+  budget does not list it.
+- **Tap 2 at ss: a large residue on falling edges.** At ss and 0.6 GHz the search locks on tap 2 with
+  D 7.0 ps after N0 on rising edges and 36.9 ps before it on falling edges, and the phase error
+  is 3.17 deg (limit 4) with 51.4 % duty on Q (`signoff sim ... top --corner ss --at
+  fclk=600e6`, schematic). Cause: the complementary-edge skews of the input buffer and DF1
+  that tap 2 brings in (RV2). Not fixed: it belongs to the input buffer and fine delay.
+- **A floating node in the noise bench.** The load of the tap stage's noise copy had its en pin
+  on a node that nothing else drove, so the operating point was singular at that node and fell
+  back to a transient one. Fix: en of that load on avdd. The estimate at tt, 0.8 GHz moved from
+  -139.5 to -139.4 dBc/Hz (`signoff sim ... noise --corner tt --at fclk=800e6`, schematic,
+  315 s of CPU).
+
+## Shortest replica at ss, second pass
+
+- **Reach at ss mended by the fine delay.** With the element at its best, R(1, 0) stayed at 664
+  to 688 ps at ss. Cause: the fine delay (Wn 1.4 / Wp 4.6 um) took 103 ps a copy at ss into its
+  real loads, and it sits twice in the shortest replica. Fix: the fine delay and inbuf's output
+  stage at Wn 2.4 / Wp 8.0 um (R(1, 0) 591 ps at ss, 586 ps at ss_hot, rules deck). The shorter
+  Dt first brought tap 4 into the band at ss with steps above Dt/2 (R(4, 0) 962 ps with the
+  32 fF tap-4 load), so the tap-4 load grew to 71 fF (R(4, 0) 1113 ps at ss, 1011 ps at
+  ss_hot). Still open: at ff_rc_high tap 4's largest step is 1.06 times Dt/2 (delay-line bench
+  record, attempts 11 to 16).
+- **Probes of the schematic's inner nets in the extracted core.** The first top runs with pi_quad
+  from its layout (six corners, about 26 CPU minutes each) ended with "no such vector mix0" and
+  no figures, because the bench saved v(xvq.xcore.xpi.xck0.mix), a net of the schematic's
+  hierarchy. Cause: the extraction is flat, and the net is named xck0_mix there. Fix: the top
+  bench probes the flat names, and a 12 ns copy of the deck under `signoff sim` (about a minute)
+  is run before a long run whenever the probes change.
