@@ -205,8 +205,8 @@ to one more reviewer. Every row below names what covers it now.
        clock keeps a stale code.
      - en, recalibration and override synchronised on the ungated clock; the gate opens while
        done is low or any request is active.
-     - Not yet: the clock gate and the requests come with the rest of the logic, listed in
-       ``signoff/pending``. Today cal_clk is never gated.
+     - Not yet: the clock gate and the requests come with the rest of the logic, which is not
+       built. Today cal_clk is never gated, so the case cannot arise.
    * - RV8
      - serious
      - With three taps the span at ss reaches 2.2 R(3, 0): the first code trial at 0.5 GHz

@@ -30,9 +30,9 @@ Every figure below comes from transistors with the calibration logic in d_cosim:
 interpolator core pi_quad from its C-only extraction, and every other block from its schematic
 (xschem leaves and SPICE parents, junction areas given, estimated wire loads between blocks).
 The phase-error and duty rows are therefore the specification's rows on extracted transistors
-for the drawn core. The figures come from `signoff sim` runs of this netlist (benches top,
-taps, pwrdn, noise, crossings' dly), made before the final CI run; the CI run
-(`.ci/run` in a clean clone) judges the same netlist and is recorded under "CI" below.
+for the drawn core. The figures come from one run of `.ci/run` in a clean clone of commit 72748f1, whose circuit,
+benches and configurations are this tree's (section CI). `signoff sim` runs of the same netlist
+made before it gave the same figures.
 
 | row | limit | tt 0.5 / 0.8 GHz | ss 0.5 / 0.8 GHz | ff 0.5 / 0.8 GHz | worst | status |
 |---|---|---|---|---|---|---|
@@ -45,8 +45,8 @@ taps, pwrdn, noise, crossings' dly), made before the final CI run; the CI run
 | lock tap, code (printed) | | 4, 18 / 3, 5 | 3, 9 / 1, 0 | 4, 51 / 4, 12 | | |
 | idd (tt, 0.8 GHz) | <= 3 mA | - / 2.72 | | | 2.72 | met |
 | ipd (ff, 1.98 V, 100 C, clock stopped high and low) | <= 20 uA | | | 16.9 | 16.9 | met |
-| sigma (tt, 0.8 GHz, 30 samples) | <= 1.5 deg | | | | in the CI run | see CI |
-| sigma_stretch | <= 1.0 deg (stretch) | | | | in the CI run | see CI |
+| sigma (tt, 0.8 GHz, 30 samples) | <= 1.5 deg | - / 0.83 | | | 0.83 | met |
+| sigma_stretch | <= 1.0 deg (stretch) | - / 0.83 | | | 0.83 | met (stretch) |
 | phase_noise (estimate from .noise, 0.8 GHz) | <= -150 dBc/Hz (stretch) | - / -138.1 | - / -133.0 | - / -143.1 | -133.0 (ss) | missed (stretch, gates nothing) |
 | model_agreement | <= 1 deg | | | | | pending: no model yet |
 | logic_bench, logic_reset | 0, 0 | | | | 0, 0 | met |
@@ -59,10 +59,10 @@ architecture's delay-line rules:
 |---|---|---|---|
 | function_ss_tap2, phase_error_ss_tap2 (ss, 0.68 GHz, where the search takes tap 2) | 1; <= 4 deg | 1; 0.31 deg (tap 2, code 2; duty 50.01 / 49.76 %) | met |
 | taps_* (tt, each tap forced and trimmed; tap 4 at 0.6 GHz) | <= 4 deg; 47 to 53 % | phase error 0.72, 1.97, 0.54, 2.07 deg on taps 1 to 4; duty 48.56 to 50.63 % | met |
-| held_residue (30 samples) | <= 1 | in the CI run | see CI |
+| held_residue (30 samples, tap 3, code 5 held) | <= 1 | 0.014 to 0.277 | met |
 | crossings: reach_short, reach_long, no_alias, span, overlap, polarity, power_tap | section 3 rules | R(1, 0) 591 ps at ss; R(4, 63) 1064 ps at ff_cold; R(3, 0) 555 ps at tt | met |
-| crossings: step | <= 1 of Dt/2 | 1.06 at ff_rc_high | pending (see `signoff/pending`) |
-| pi_quad: phase_error (interp bench, extracted core alone) | <= 4 deg | in the CI run | see CI |
+| crossings: step | <= 1 of Dt/2 | 1.06 at ff_rc_high; 0.60 to 0.92 elsewhere | pending (see `signoff/pending`) |
+| pi_quad: phase_error (interp bench, extracted core alone, tt, ss, ff at 0.5 and 0.8 GHz) | <= 4 deg | 0.0017 at most; DRC clean, LVS match | met (SIGNOFF PASS) |
 
 At ff the reverse search stops on tap 4 at 0.8 GHz as well as at 0.5 GHz, because R(4, 0) at ff
 (515 ps) is already shorter than half a period at 0.8 GHz. Taps 2 and 4 start A and C from the
@@ -87,7 +87,7 @@ The interpolator core is 89.8 x 20.1 um: a dummy, ck0, ck90, ck270, ck180 and a 
 the two branches of each interpolator interleaved finger by finger (layout record in
 `doc/layout_pi_quad.md`).
 
-CPU time, one thread, from the runs above: a top run 1100 to 1300 s (1128 s on average over six
+CPU time, one thread, from the `signoff sim` runs of this netlist: a top run 1100 to 1300 s (1128 s on average over six
 runs sharing the machine), which misses the 600 s planned; the taps bench 1023 s for its four
 taps; a mismatch sample about 146 s (two samples in 292 s); the delay-line rules deck 110 to 150 s a corner; the pi_quad
 interp bench about 20 s a run. The full CI run on this netlist is timed below.
@@ -186,5 +186,13 @@ benches where named.
 ## CI
 
 `.ci/run` in a clean clone runs `make test`: the build, the pytest tests, then `signoff run` on
-`signoff/crossings.toml`, `signoff/pi_quad.toml` and `signoff/vicinal_quad.toml` in turn.
-The wall time of the last full run on this netlist is not recorded yet.
+`signoff/crossings.toml`, `signoff/pi_quad.toml` and `signoff/vicinal_quad.toml` in turn. One
+run on this machine (8 cores, commit 72748f1, empty HOME, no ../shared beside the clone, so the
+lock check was not applicable there) took 2901 s of wall time (48 minutes, against the 30 minutes
+aimed at) and exited 0: 35 pytest tests passed, crossings ended SIGNOFF OPEN (the step row at
+ff_rc_high, listed), pi_quad SIGNOFF PASS, vicinal_quad SIGNOFF OPEN (the model and flow rows,
+listed). Its spec stage took 2555 s. The long pole is the top bench: eight runs of about
+1130 to 1250 CPU s each, of which the one at ss and 0.68 GHz started last. The CPU times recorded above add up to about 17,500 s
+(eight top runs, 30 mismatch samples, the taps, noise, pwrdn and rules runs), so a 2-core
+machine would need about 146 minutes, beyond CI's 120 minutes: the top bench must get shorter
+before the project can move to such a machine (an estimate, not a run).

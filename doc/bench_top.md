@@ -190,3 +190,23 @@ falling edge, so the complementary-edge skews of the input buffer and DF1 enter 
 (RV2). At ff and 0.8 GHz that gives 3.74 deg and 47.48 % on Q, the thinnest margins of the
 macro. The reverse search takes tap 4 there because R(4, 0) at ff (515 ps) is already shorter
 than half a period.
+
+The search and the mix nodes of the final netlist at tt and 0.8 GHz, read with
+`python3 -m vq.measure search` from that run's waveform:
+
+| trial | tap, code | early, late | D - N0 (ps) |
+|---|---|---|---|
+| 1 | 4, 0 | 0, 1 | +96.1 |
+| 2 | 3, 0 | 1, 0 | -42.5 |
+| 3 | 3, 31 | 0, 1 | +308.1 |
+| 4 | 3, 15 | 0, 1 | +116.4 |
+| 5 | 3, 7 | 0, 1 | +26.7 |
+| 6 | 3, 3 | 1, 0 | -15.1 |
+| 7 | 3, 5 | 1, 1 | +4.7 |
+| 8 | 3, 4 | 1, 0 | -3.6 |
+
+Every decision outside the tie agrees with the sign of the residue, and the search ends on
+code 5 (the tie at code 5 keeps bit 1 cleared, and the early answer at code 4 restores bit 0).
+After lock the interpolators' spacings on rising edges are 43.6 ps (A to B) and 66.7 ps (C to
+N0), and 81.0 and 45.8 ps on falling edges. The four mix nodes move from 20 % to 80 % of the
+supply in 55 to 80 ps, about one edge, with no plateau.
