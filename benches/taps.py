@@ -110,15 +110,7 @@ xcore clk_p clk_n en pd_en tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
 + ck0 ck90 ck180 ck270 early late ref_div avdd 0 dvdd 0 quad_core
 
 * loads: four flip-flop clock pins as one instance (m = 4) and 20 fF per output
-.subckt ck_load ck vload
-xf ck 0 0 0 vload vload q sky130_fd_sc_hd__dfxtp_1 m=4
-cw ck 0 20f
-.ends ck_load
-xl0 ck0 vload ck_load
-xl90 ck90 vload ck_load
-xl180 ck180 vload ck_load
-xl270 ck270 vload ck_load
-
+{decks.LOADS}
 .save v(ck0) v(ck90) v(xcore.a) v(xcore.b) v(xcore.d) v(xcore.n0)
 
 * control

@@ -9,6 +9,18 @@ ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["quad_core.spice", "dly_tune.spice", "pd.spice"]
 STDCELLS = "{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
+# the four load flip-flops of each output as one instance (m = 4): loads need no mismatch of
+# their own
+LOADS = """.subckt ck_load ck vload
+xf ck 0 0 0 vload vload q sky130_fd_sc_hd__dfxtp_1 m=4
+cw ck 0 20f
+.ends ck_load
+xl0 ck0 vload ck_load
+xl90 ck90 vload ck_load
+xl180 ck180 vload ck_load
+xl270 ck270 vload ck_load
+"""
+
 
 def snapshot_parents(work):
     """Copy the hand-written parents into the run folder once, so that every deck of this run
