@@ -27,9 +27,11 @@ build/sch/%.spice: xschem/%.sch
 # calibration logic for d_cosim
 rtl: build/rtl/cal_fsm.vvp
 
-build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
+build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv rtl/cal_search.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY= -s cal_fsm -o $@ rtl/cal_fsm.sv rtl/cal_search.sv \
+	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
 
 # drawn interpolator core: GDS from the Magic script, remade on every call
 .PHONY: layout
@@ -47,6 +49,56 @@ sim: all
 .PHONY: bench-taps
 bench-taps: all
 	signoff sim signoff/vicinal_quad.toml taps --corner tt
+
+# drift after the single calibration: code found at one end of temperature (and supply at tt),
+# path at the other end with the code held; CORNER=tt FCLK=800e6 by default
+FCLK ?= 800e6
+.PHONY: bench-drift drift-window
+bench-drift: all
+	signoff sim signoff/vicinal_quad.toml drift --corner $(CORNER) --at fclk=$(FCLK) -j 1 \
+	  --out build/runs/drift_$(CORNER)_$(FCLK)
+
+# recalibration window: code found at 27 C (and 1.8 V at tt), path at steps of temperature and
+# supply around it; records in doc/bench_drift.md. signoff sim exits 1 here because the window
+# prints none of the rows' figures, so success is the bench's own last line in its log.
+DRIFT_FCLKS ?= 500e6 800e6
+drift-window: all
+	for fclk in $(DRIFT_FCLKS); do \
+	  out=build/runs/drift_window_$(CORNER)_$$fclk; \
+	  DRIFT_WINDOW=1 signoff sim signoff/vicinal_quad.toml drift --corner $(CORNER) --at fclk=$$fclk -j 1 \
+	    --out $$out; \
+	  grep -q '^cpu_s_window = ' $$out/spec/drift/*/command.log || exit 1; \
+	done
+
+# block runs, fitted model, cal_fsm against the model, and the transistor path at its code
+.PHONY: bench-model
+bench-model: all
+	signoff sim signoff/vicinal_quad.toml model --corner $(CORNER) --at fclk=800e6
+
+# model predictions of the drift cases: block runs at the ends that signoff has no corner for
+# (two at a time, skipped where build/model_drift/ends/END/params.txt exists), then the model's
+# search at one end and its figures at the other against the drift runs in build/runs/drift_*
+.PHONY: model-drift
+model-drift:
+	$(PYTHON) tools/model_drift.py ends --jobs 2
+	$(PYTHON) tools/model_drift.py predict
+
+# top-bench variants at tt and 0.8 GHz (record in doc/): 1 input clock
+# starting late, 2 rst_n released while en is low, 3 en pulsed low mid-search, 4 recalibration
+# after done, 5 clock stopped after lock with en low and restarted at 0.5 GHz, 6 input duty
+# 51 %, 7 clk_n 10 ps late; make -j7 variants runs them side by side
+VARIANTS := 1 2 3 4 5 6 7
+.PHONY: variants $(addprefix variant-,$(VARIANTS))
+variants: $(addprefix variant-,$(VARIANTS))
+$(addprefix variant-,$(VARIANTS)): variant-%: all
+	signoff sim signoff/vicinal_quad.toml variants --corner tt --at fclk=800e6 --at variant=$* -j 1 \
+	  --out build/runs/variant_$*
+
+# datasheet plots from a sign-off run of vicinal_quad (RUN=build/signoff/vicinal_quad)
+RUN ?= build/signoff/vicinal_quad
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) tools/plot_datasheet.py $(RUN) doc
 
 # block benches (records in doc/, not sign-off rows); CORNER=tt by default
 bench-inbuf: netlist
@@ -72,13 +124,28 @@ bench-pd: netlist
 logic:
 	$(PYTHON) tools/logic_bench.py
 
+# calibration logic through the kit's stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # everything from source, the tests, then the sign-off of each configuration
+# The configurations run side by side, each with its own log, printed in turn at the end.
 test: all pytest
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config >build/logs/signoff_$$name.log 2>&1; echo $$? >build/logs/signoff_$$name.rc ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	wait $$pids; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/signoff_$$name.log; \
+	  [ "$$(cat build/logs/signoff_$$name.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -1,9 +1,9 @@
 * vicinal-quad phase-noise floor: an estimate from .noise (ngspice has no periodic noise analysis)
 *
-* Each stage of the longer (Q) path is biased at its trip point and its output noise is
-* integrated (.noise, 1 MHz to 100 GHz); divided by the stage's slew rate at mid-supply in the
-* running circuit, that gives its timing jitter per edge. The stages' variances add, and a
-* white jitter sampled once per period gives the floor L = (2 pi)^2 fclk sigma^2. The keepers
+* Each stage of the longer (Q) path is biased at its trip point in a noise copy, and the slew
+* rates come from the running circuit. vq.noise makes two estimates from these figures: the
+* output noise integrated over the whole band, and the noise current of the devices that drive
+* each node integrated over that node's transition only (the spectra written below). The keepers
 * are disabled in the noise copies (a keeper biased at its own trip point is bistable), so the
 * keepers' own noise is left out.
 
@@ -105,16 +105,22 @@ meas tran lo_b when v(xcore.b)=$&low rise=1 from=$&t_first
 meas tran hi_b when v(xcore.b)=$&high rise=1 from=$&t_first
 meas tran lo_ck when v(ck90)=$&low rise=1 from=$&t_first
 meas tran hi_ck when v(ck90)=$&high rise=1 from=$&t_first
+* pi_quad comes from its flat extraction, where the mix net of instance xck90 is xck90_mix
+meas tran hi_mix when v(xcore.xpi.xck90_mix)=$&high fall=1 from=$&t_first
+meas tran lo_mix when v(xcore.xpi.xck90_mix)=$&low fall=1 from=$&hi_mix
 let sr_fine = (high - low) / abs(hi_p0 - lo_p0)
 let sr_stage = (high - low) / (abs(hi_s1 - lo_s1) + abs(hi_s2 - lo_s2) + abs(hi_s3 - lo_s3)) * 3
 let sr_tap = (high - low) / abs(hi_a - lo_a)
 let sr_df = (high - low) / abs(hi_b - lo_b)
 let sr_pi = (high - low) / abs(hi_ck - lo_ck)
+let sr_mix = (high - low) / abs(lo_mix - hi_mix)
 echo "sr_fine = $&sr_fine"
 echo "sr_stage = $&sr_stage"
 echo "sr_tap = $&sr_tap"
 echo "sr_df = $&sr_df"
 echo "sr_pi = $&sr_pi"
+echo "sr_mix = $&sr_mix"
+echo "half_v = $&half"
 
 * trip points
 op
@@ -131,17 +137,33 @@ echo "trip_pi_v = $trip_pi"
 
 * integrated output noise at each trip point (V rms), then the figures for vq.noise
 alter vnin_fine dc = $trip_fine
-noise v(nout_fine) vnin_fine dec 10 1e6 1e11
+noise v(nout_fine) vnin_fine dec 10 1e6 1e11 1
 echo "vn_fine = $&onoise_total"
 alter vnin_stage dc = $trip_stage
-noise v(nout_stage) vnin_stage dec 10 1e6 1e11
+noise v(nout_stage) vnin_stage dec 10 1e6 1e11 1
 echo "vn_stage = $&onoise_total"
 alter vnin_tap dc = $trip_tap
-noise v(nout_tap) vnin_tap dec 10 1e6 1e11
+noise v(nout_tap) vnin_tap dec 10 1e6 1e11 1
 echo "vn_tap = $&onoise_total"
 alter vnin_pi dc = $trip_pi
-noise v(nout_pi) vnin_pi dec 10 1e6 1e11
+noise v(nout_pi) vnin_pi dec 10 1e6 1e11 1
 echo "vn_pi = $&onoise_total"
+noise v(xn_pi.mix) vnin_pi dec 10 1e6 1e11 1
+
+* spectra of the devices that drive each node, for the transition estimate (V/sqrt(Hz) each):
+* the output inverters alone at the tap and interpolator outputs, the branches at the mix node
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata spectrum_fine.txt onoise.m.xn_fine.xmpp.msky130_fd_pr__pfet_01v8 onoise.m.xn_fine.xmnp.msky130_fd_pr__nfet_01v8
+setplot noise3
+wrdata spectrum_stage.txt onoise.m.xn_stage.xmp1.msky130_fd_pr__pfet_01v8 onoise.m.xn_stage.xmn1.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xmp2.msky130_fd_pr__pfet_01v8 onoise.m.xn_stage.xmn2.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms0.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms1.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms2.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms3.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms4.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms5.msky130_fd_pr__nfet_01v8
+setplot noise5
+wrdata spectrum_tap.txt onoise.m.xn_tap.xmpo1.msky130_fd_pr__pfet_01v8 onoise.m.xn_tap.xmno1.msky130_fd_pr__nfet_01v8 onoise.m.xn_tap.xmpo2.msky130_fd_pr__pfet_01v8 onoise.m.xn_tap.xmno2.msky130_fd_pr__nfet_01v8
+setplot noise7
+wrdata spectrum_pi.txt onoise.m.xn_pi.xmpo.msky130_fd_pr__pfet_01v8 onoise.m.xn_pi.xmno.msky130_fd_pr__nfet_01v8
+setplot noise9
+wrdata spectrum_mix.txt onoise.m.xn_pi.xmpa2.msky130_fd_pr__pfet_01v8 onoise.m.xn_pi.xmna2.msky130_fd_pr__nfet_01v8 onoise.m.xn_pi.xmpb2.msky130_fd_pr__pfet_01v8 onoise.m.xn_pi.xmnb2.msky130_fd_pr__nfet_01v8 onoise.m.xn_pi.xmpa1.msky130_fd_pr__pfet_01v8 onoise.m.xn_pi.xmna1.msky130_fd_pr__nfet_01v8 onoise.m.xn_pi.xmpb1.msky130_fd_pr__pfet_01v8 onoise.m.xn_pi.xmnb1.msky130_fd_pr__nfet_01v8
 echo "noise_fclk = $&fclk"
 .endc
 .end

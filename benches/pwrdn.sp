@@ -38,8 +38,9 @@ vcal cal_clk 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
 vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
 ven en 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd})
 
-* DUT
-xvq clk_p clk_n en cal_clk rst_n ck0 ck90 ck180 ck270 cal_done cal_err avdd 0 dvdd 0 vicinal_quad
+* DUT: recalibration and override inputs held low, read-back pins open
+xvq clk_p clk_n en cal_clk rst_n 0 0 0 0 0 0 0 0 0 0 ck0 ck90 ck180 ck270 cal_done cal_err
++ cal_tap1 cal_tap0 cal_code5 cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 avdd 0 dvdd 0 vicinal_quad
 
 * loads on their own supply
 .subckt ck_load ck vload

@@ -14,64 +14,16 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from vq import measure  # noqa: E402
 from vq import decks  # noqa: E402
-from vq.decks import includes, snapshot_parents  # noqa: E402
+from vq.decks import CODE_BITS, includes, logged, search_lines, set_code_lines  # noqa: E402
+from vq.decks import snapshot_parents  # noqa: E402
 
 # Clock a tap (Hz). At tt R(4, 0) is near 690 ps, beyond T/2 = 625 ps at 0.8 GHz, so tap 4 runs
 # at 0.6 GHz (T/2 = 833 ps, between R(4, 0) and R(4, 63)).
 FCLK = {1: 800e6, 2: 800e6, 3: 800e6, 4: 600e6}
-
-CODE_BITS = 6
-
-
-def set_code_lines(vector):
-    """Control lines that set the code parameters c5..c0 from a vector."""
-    lines = []
-    for k in range(CODE_BITS):
-        lines.append(f"let level = floor({vector} / {2 ** k}) - 2 * floor({vector} / {2 ** (k + 1)})")
-        lines.append(f"alterparam c{k} = $&level")
-    return "\n".join(lines)
-
-
-def search_lines(tap):
-    """Binary search: clear bits from the top, keep a bit set while D reads early (D before N0).
-    A failed measure keeps its old value, so both edge times are cleared before each trial."""
-    lines = []
-    for bit in range(CODE_BITS - 1, -1, -1):
-        lines += [
-            f"* bit {bit}",
-            f"let trial = code - {2 ** bit}",
-            set_code_lines("trial"),
-            "reset",
-            "tran 2p $&t_search 0 10p",
-            "let t_n0 = 0",
-            "let t_d = 0",
-            "meas tran t_n0 when v(xcore.n0)=$&half rise=1 from=$&t_probe",
-            "let t_from = t_n0 - t_window",
-            "meas tran t_d when v(xcore.d)=$&half rise=1 from=$&t_from",
-            "if t_n0 le t_probe",
-            "  echo \"trial_failed = 1\"",
-            "end",
-            "if t_d le t_from",
-            "  echo \"trial_failed = 1\"",
-            "end",
-            "let residue = t_d - t_n0",
-            f"echo \"trial tap {tap} code $&trial residue $&residue\"",
-            "if abs(residue) lt abs(best_residue)",
-            "  let best_residue = residue",
-            "  let best_code = trial",
-            "end",
-            "if residue ge 0",
-            "  let code = trial",
-            "end",
-        ]
-    return "\n".join(lines)
-
 
 def tap_deck(tap, fclk, vdd, search_periods=6, path_periods=12):
     """One session: a binary search of the code on D - N0, then the path at the best code."""
@@ -139,14 +91,6 @@ def run(deck, name, work):
     return decks.run(deck, name, work, timeout=3600)
 
 
-def logged(log, name):
-    """The last 'name = number' of an ngspice log."""
-    values = re.findall(rf"(?m)^{name} = ([-+0-9.eE]+)\s*$", log)
-    if not values:
-        raise RuntimeError(f"the log has no {name}")
-    return float(values[-1])
-
-
 def tap_figures(tap, fclk, vdd, work):
     folder = work / f"tap{tap}"
     folder.mkdir(exist_ok=True)
@@ -156,21 +100,10 @@ def tap_figures(tap, fclk, vdd, work):
         raise RuntimeError(f"tap {tap}: the search did not measure all {CODE_BITS} trials")
     code = int(round(logged(log, "trim_code")))
 
-    period = 1.0 / fclk
-    waves = measure.read_wrdata(folder / "path.txt")
-    time = waves["time"]
-    window = time > 4 * period
-    t = time[window]
-    ck0 = measure.wave(waves, "ck0")[window]
-    ck90 = measure.wave(waves, "ck90")[window]
-    error, _ = measure.phase_error_deg(t, ck0, ck90, vdd / 2, period)
-    duty_i = measure.duty_cycle_pct(t, ck0, vdd / 2)
-    duty_q = measure.duty_cycle_pct(t, ck90, vdd / 2)
-    valid, ratio = measure.residue_valid(
-        t, measure.wave(waves, "xcore.d")[window], measure.wave(waves, "xcore.n0")[window],
-        measure.wave(waves, "xcore.a")[window], measure.wave(waves, "xcore.b")[window],
-        vdd / 2, period)
-    if not valid:
+    path = decks.path_figures(folder / "path.txt", fclk, vdd)
+    error, duty_i, duty_q = path["phase_err_deg"], path["duty_i_pct"], path["duty_q_pct"]
+    ratio = path["ratio"]
+    if not path["valid"]:
         # the trim did not reach N0 (the tap cannot span half a period here): no figure
         raise RuntimeError(f"tap {tap} at {fclk / 1e9:g} GHz: residue {ratio:.2f} of half B - A "
                            f"at code {code}")

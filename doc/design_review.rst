@@ -76,8 +76,10 @@ Plan review
        latch states and ended done on a wrong code.
      - en synchronised into cal_fsm and holding it in reset; detector latches cleared while
        pd_en is low; a search with no non-tie answer ends in err.
-     - ``logic_bench`` cases: en low at reset release, en pulsed low mid-search, silent
-       detector. Top-bench variants are not yet built.
+     - ``logic_bench`` cases: en low at reset release, en pulsed low mid-search (four clocks,
+       and two clocks at four phases of the divider), silent detector. Top-bench variants 2
+       (rst_n released while en is low) and 3 (en pulsed low mid-search), run once at tt and
+       0.8 GHz (variant record in ``doc/``); variant 3 found a monitor fault, mended.
    * - DR9
      - minor
      - The CPU time of one CI run could exceed 240 core-minutes.
@@ -99,8 +101,10 @@ Plan review
    * - DR12
      - minor
      - idd read only avdd while the logic kept toggling after done.
-     - The logic holds still after done; its power is to come from the flow's report.
-     - Not yet: the flow is not built.
+     - After done the search clock is stopped by the kit's clock gate; only the synchronisers
+       and the input clock monitor stay on the free-running cal_clk. The logic's power comes
+       from the flow's report and is stated in the datasheet.
+     - ``flow`` bench (report_power at the slow and fast corners); datasheet line.
    * - DR13
      - minor
      - ss is slower cold than hot, with the widest rise/fall ratio there.
@@ -127,13 +131,16 @@ Second review of the plan
      - A clock monitor (P0 divided by eight while the search runs) feeds cal_fsm, whose trials
        wait until an edge is seen; the clock stopping after it was seen raises err.
      - ``logic_bench`` cases: clock starting 27 ns into the search, clock stopping mid-search.
+       Top-bench variant 1 (input clock starting 40 ns after reset release, during the first tap
+       test; tt, 0.8 GHz).
    * - SR2
      - serious
      - The code is found once; a part that locks hot or at low supply and then runs cold or at
        high supply shortens R by more than the residue allowed.
-     - Not built: drift is to be added to the residue budget, and rows that lock at one end of
-       supply and temperature and measure at the other.
-     - Not yet: listed in ``signoff/pending``.
+     - Drift rows of the project's own configuration that find the code at one end of
+       temperature or supply and hold it at the other (see RV5).
+     - ``drift_temp_*`` rows met; ``drift_supply_phase_error`` unmet and listed in
+       ``signoff/pending`` with three attempts.
    * - SR3
      - serious
      - In power-down both rails park at one level and the cross-coupled pairs of the delay
@@ -191,8 +198,14 @@ to one more reviewer. Every row below names what covers it now.
    * - RV5
      - serious
      - Temperature and supply change after the single calibration move R by 50 to 200 ps.
-     - Drift rows that lock at one end and measure at the other.
-     - Not yet: listed in ``signoff/pending`` (drift_rows).
+     - Drift rows that lock at one end and measure at the other: temperature at tt, ss and ff,
+       supply at tt, at 0.5 and 0.8 GHz. The temperature rows are met (worst 3.99 deg at ff,
+       0.8 GHz). The supply row misses as expected (15.6 and 21.4 deg); three attempts are
+       recorded (best 8.43 deg), and the datasheet states the supply window of -0.10 to
+       +0.05 V within which a code holds, with cal_recal beyond it. Drift is not added to the
+       residue budget of section 3: it is judged on its own rows.
+     - ``drift_temp_*`` and ``drift_supply_*`` rows (drift bench); ``drift_supply_phase_error``
+       in ``signoff/pending``; ``make drift-window``.
    * - RV6
      - serious
      - The mismatch bench held a code from an earlier netlist.
@@ -205,8 +218,10 @@ to one more reviewer. Every row below names what covers it now.
        clock keeps a stale code.
      - en, recalibration and override synchronised on the ungated clock; the gate opens while
        done is low or any request is active.
-     - Not yet: the clock gate and the requests come with the rest of the logic, which is not
-       built. Today cal_clk is never gated, so the case cannot arise.
+     - ``logic_bench`` cases after done: en low and high with the clock stopped and restarted
+       at 0.5 GHz, recalibration, override, requests on the clock edge; the planted logic fault
+       (en synchroniser on the gated clock) fails 18 of them. Top-bench variants 4
+       (recalibration after done) and 5 (clock stopped with en low, restarted at 0.5 GHz).
    * - RV8
      - serious
      - With three taps the span at ss reaches 2.2 R(3, 0): the first code trial at 0.5 GHz

@@ -1,9 +1,8 @@
-// Calibration of the vicinal-quad delay line by a reverse binary search.
-// The search starts from the longest delay (tap 4, all ones), tests taps 4, 3 and 2 at code 0
-// going shorter while the replica reads late, then clears code bits from the top and restores a
-// bit whenever the replica reads early. Each decision takes three calibration clocks because
-// the code must settle through the delay line and the detector's answer passes a two-flop
-// synchroniser. After done (or err) the logic holds still, with the detector gated off.
+// Calibration logic of vicinal-quad: the reverse binary search (cal_search) behind a clock gate,
+// with a recalibration request, a test override of tap and code, and a read-back of both.
+// en, recal and ovr_load pass two-flop synchronisers on the free-running cal_clk, and a request
+// acts on its rising edge. The kit's clock gate stops the search's clock once it holds done, err
+// or an override, and opens again while en is low or for the clock that carries a request.
 
 `timescale 1ns / 1ps
 
@@ -11,6 +10,10 @@ module cal_fsm (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       recal,
+    input  logic       ovr_load,
+    input  logic [1:0] ovr_tap,
+    input  logic [5:0] ovr_code,
     input  logic       early,
     input  logic       late,
     input  logic       ref_div,
@@ -18,28 +21,10 @@ module cal_fsm (
     output logic [5:0] cap,
     output logic       pd_en,
     output logic       done,
-    output logic       err
+    output logic       err,
+    output logic [1:0] rb_tap,
+    output logic [5:0] rb_code
 );
-
-  localparam int IdleClocks = 4;
-  localparam logic [3:0] TapLongest = 4'b1000;
-  localparam logic [3:0] TapShortest = 4'b0001;
-
-  typedef enum logic [2:0] {
-    Idle,
-    TapTest,
-    CodeTrial,
-    OnesTest,
-    Locked,
-    Failed
-  } state_t;
-
-  state_t state;
-  logic [1:0] phase;
-  logic [2:0] bit_index;
-  logic [5:0] code;
-  logic       any_answer;
-  logic       all_early;
 
   // reset: asserted asynchronously, released on the clock
   logic [1:0] rst_sync;
@@ -56,154 +41,99 @@ module cal_fsm (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) en_sync <= 2'b00;
-    else            en_sync <= {en_sync[0], en};
+    else        en_sync <= {en_sync[0], en};
 
-  // detector synchroniser: first flop on the rising edge, second on the falling edge
-  logic early_meta, late_meta, early_s, late_s;
+  // request synchronisers, with a third flop for the rising edge
+  logic [2:0] recal_sync, load_sync;
+  logic       recal_rise, load_rise;
 
-  always_ff @(posedge clk or negedge rst_int_n)
-    if (!rst_int_n) {early_meta, late_meta} <= 2'b00;
-    else            {early_meta, late_meta} <= {early, late};
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      recal_sync <= 3'b000;
+      load_sync  <= 3'b000;
+    end else begin
+      recal_sync <= {recal_sync[1:0], recal};
+      load_sync  <= {load_sync[1:0], ovr_load};
+    end
 
-  always_ff @(negedge clk or negedge rst_int_n)
-    if (!rst_int_n) {early_s, late_s} <= 2'b00;
-    else            {early_s, late_s} <= {early_meta, late_meta};
+  assign recal_rise = recal_sync[1] && !recal_sync[2];
+  assign load_rise  = load_sync[1] && !load_sync[2];
 
   // input clock activity: an edge of the divided clock within the last few calibration clocks
-  logic [2:0] ref_sync;
-  logic [2:0] idle_count;
+  // The monitor runs on the free-running clock, so that a search that restarts after the gate
+  // was closed sees the same history of the input clock as one that never stopped. An edge
+  // seen this clock counts at once, so the first trial waits one clock less. A stage of the
+  // edge detector counts only once it holds a sample of ref_div, because its reset value
+  // against a divider stopped high would look like an edge. We register active from the next
+  // values of the edge detector and the idle count, which gives the same flag a clock's worth
+  // of logic earlier.
+  localparam int IdleClocks = 4;
+
+  logic [2:0] ref_sync, ref_sampled;
+  logic [2:0] idle_count, next_idle_count;
   logic       active;
+
+  assign next_idle_count = (ref_sampled[2] && ref_sync[2] != ref_sync[1]) ? 3'd0 :
+                           (idle_count != 3'(IdleClocks))                  ? idle_count + 3'd1 :
+                                                                             idle_count;
 
   always_ff @(posedge clk or negedge rst_int_n)
     if (!rst_int_n) begin
-      ref_sync   <= 3'b000;
-      idle_count <= 3'(IdleClocks);
+      ref_sync    <= 3'b000;
+      ref_sampled <= 3'b000;
+      idle_count  <= 3'(IdleClocks);
+      active      <= 1'b0;
+    end else if (!pd_en) begin
+      // The divider is held in reset while pd_en is low, so its output carries nothing, and
+      // the edge it makes on entering reset must not count for the next search.
+      ref_sync    <= {ref_sync[1:0], ref_div};
+      ref_sampled <= 3'b000;
+      idle_count  <= 3'(IdleClocks);
+      active      <= 1'b0;
     end else begin
-      ref_sync <= {ref_sync[1:0], ref_div};
-      if (ref_sync[2] != ref_sync[1])  idle_count <= '0;
-      else if (idle_count != 3'(IdleClocks)) idle_count <= idle_count + 3'd1;
+      ref_sync    <= {ref_sync[1:0], ref_div};
+      ref_sampled <= {ref_sampled[1:0], 1'b1};
+      idle_count  <= next_idle_count;
+      active      <= (ref_sampled[1] && ref_sync[1] != ref_sync[0]) ||
+                     (next_idle_count != 3'(IdleClocks));
     end
 
-  // An edge seen this clock counts at once, so the first trial waits one clock less.
-  assign active = (ref_sync[2] != ref_sync[1]) || (idle_count != 3'(IdleClocks));
+  // clock gate
+  // A request opens the gate for the one clock that carries its rising edge, so a request held
+  // high does not keep the search clock running. The gate's latch holds the enable while clk is
+  // high, so the enable may come from registers on either clock without cutting a runt pulse.
+  logic held, gate_open, search_clk;
 
-  // decision of the current trial
-  logic searching, was_active, tie, reads_early, reads_late, decide, answered;
-  logic [5:0] next_code;
+  assign gate_open = !en_sync[1] || recal_rise || load_rise || !(done || err || held);
 
-  assign searching   = (state == TapTest) || (state == CodeTrial) || (state == OnesTest);
-  assign reads_early = early_s && !late_s;
-  assign reads_late  = late_s && !early_s;
-  assign tie         = (early_s == late_s);
-  assign decide      = (phase == 2'd2) && active;
-  assign answered    = any_answer || !tie;
-  assign next_code   = reads_early ? code : code & ~(6'b1 << bit_index);
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+      .CLK (clk),
+      .GATE(gate_open),
+      .GCLK(search_clk)
+  );
 
   // search
-  always_ff @(posedge clk or negedge rst_int_n) begin
-    if (!rst_int_n) begin
-      state      <= Idle;
-      phase      <= '0;
-      tap        <= TapLongest;
-      code       <= '1;
-      cap        <= '1;
-      bit_index  <= 3'd5;
-      any_answer <= 1'b0;
-      all_early  <= 1'b1;
-      was_active <= 1'b0;
-      pd_en      <= 1'b0;
-      done       <= 1'b0;
-      err        <= 1'b0;
-    end else if (!en_sync[1]) begin
-      state      <= Idle;
-      phase      <= '0;
-      tap        <= TapLongest;
-      code       <= '1;
-      cap        <= '1;
-      bit_index  <= 3'd5;
-      any_answer <= 1'b0;
-      all_early  <= 1'b1;
-      was_active <= 1'b0;
-      pd_en      <= 1'b0;
-      done       <= 1'b0;
-      err        <= 1'b0;
-    end else if (searching && was_active && !active) begin
-      // the input clock stopped during the search
-      state <= Failed;
-      pd_en <= 1'b0;
-      err   <= 1'b1;
-    end else begin
-      // a trial waits at its last clock until the input clock is seen running
-      if (searching && phase != 2'd2) phase <= phase + 2'd1;
-      if (searching && active) was_active <= 1'b1;
+  cal_search search (
+      .clk      (search_clk),
+      .rst_n    (rst_int_n),
+      .en       (en_sync[1]),
+      .restart  (recal_rise),
+      .load     (load_rise),
+      .load_tap (4'b0001 << ovr_tap),
+      .load_code(ovr_code),
+      .early    (early),
+      .late     (late),
+      .active   (active),
+      .tap      (tap),
+      .cap      (cap),
+      .pd_en    (pd_en),
+      .done     (done),
+      .err      (err),
+      .held     (held)
+  );
 
-      case (state)
-        Idle: begin
-          state <= TapTest;
-          phase <= '0;
-          tap   <= TapLongest;
-          cap   <= '0;
-          pd_en <= 1'b1;
-        end
-
-        TapTest:
-          if (decide) begin
-            any_answer <= answered;
-            phase      <= '0;
-            if (reads_late && !tap[1]) begin
-              tap <= tap >> 1;
-            end else begin
-              // tap 1 is never tested at code 0: its last code trial is that test
-              state     <= CodeTrial;
-              tap       <= reads_late ? TapShortest : tap;
-              code      <= '1;
-              bit_index <= 3'd5;
-              cap       <= 6'b011111;
-            end
-          end
-
-        CodeTrial:
-          if (decide) begin
-            any_answer <= answered;
-            all_early  <= all_early && reads_early;
-            phase      <= '0;
-            code       <= next_code;
-            if (bit_index != 3'd0) begin
-              bit_index <= bit_index - 3'd1;
-              cap       <= next_code & ~(6'b1 << (bit_index - 3'd1));
-            end else if (all_early && reads_early && tap == TapLongest) begin
-              // A shorter tap is only searched after the next longer one read late at code 0,
-              // and the taps overlap, so all ones is tested on tap 4 alone.
-              state <= OnesTest;
-              cap   <= next_code;
-            end else if (!answered || (tap == TapShortest && next_code == 6'b0 && reads_late)) begin
-              // silent detector, or too short even at the shortest setting
-              state <= Failed;
-              err   <= 1'b1;
-              pd_en <= 1'b0;
-              cap   <= next_code;
-            end else begin
-              state <= Locked;
-              done  <= 1'b1;
-              pd_en <= 1'b0;
-              cap   <= next_code;
-            end
-          end
-
-        OnesTest:
-          if (decide) begin
-            if (reads_early) state <= Failed;
-            else             state <= Locked;
-            done  <= !reads_early;
-            err   <= reads_early;
-            pd_en <= 1'b0;
-          end
-
-        Locked, Failed: ;
-
-        default: state <= Idle;
-      endcase
-    end
-  end
+  // read-back
+  assign rb_tap  = {tap[3] || tap[2], tap[3] || tap[1]};
+  assign rb_code = cap;
 
 endmodule

@@ -24,6 +24,14 @@ def spice_name(name, bit):
     return f"d_{name}" if bit is None else f"d_{name}{bit + 1 if name == 'tap' else bit}"
 
 
+def rtl_inputs(path):
+    """Input ports in declaration order as (name, msb), msb None for a single bit."""
+    inputs = []
+    for match in re.finditer(r"input\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)", path.read_text()):
+        inputs.append((match.group(2), None if match.group(1) is None else int(match.group(1))))
+    return inputs
+
+
 def expected_ports(outputs):
     ports = []
     for name, msb in outputs:
@@ -31,15 +39,31 @@ def expected_ports(outputs):
     return ports
 
 
-def cosim_ports():
+def cosim_lists():
     text = (ROOT / "spice" / "vicinal_quad.spice").read_text().replace("\n+", " ")
     match = re.search(r"^afsm\s+\[([^\]]*)\]\s+\[([^\]]*)\]\s+cal_fsm_cosim", text, re.MULTILINE)
     assert match, "no afsm line in vicinal_quad.spice"
-    return match.group(2).split()
+    return match.group(1).split(), match.group(2).split()
+
+
+def cosim_ports():
+    return cosim_lists()[1]
 
 
 def test_stand_in_has_the_ports_of_cal_fsm():
-    assert rtl_outputs(ROOT / "tests" / "cases" / "cosim_order.sv") == rtl_outputs(ROOT / "rtl" / "cal_fsm.sv")
+    stand_in, rtl = ROOT / "tests" / "cases" / "cosim_order.sv", ROOT / "rtl" / "cal_fsm.sv"
+    assert rtl_outputs(stand_in) == rtl_outputs(rtl)
+    assert rtl_inputs(stand_in) == rtl_inputs(rtl)
+
+
+def test_top_level_inputs_follow_declaration_order():
+    # the inputs are named as the RTL's, d_clk for clk and d_ref for ref_div
+    names = {"d_clk": "d_clk", "d_ref_div": "d_ref"}
+    expected = []
+    for name, msb in rtl_inputs(ROOT / "rtl" / "cal_fsm.sv"):
+        bits = [f"d_{name}"] if msb is None else [f"d_{name}{bit}" for bit in range(msb, -1, -1)]
+        expected += [names.get(bit, bit) for bit in bits]
+    assert cosim_lists()[0] == expected
 
 
 def test_top_level_names_follow_declaration_order():
@@ -50,14 +74,14 @@ DECK = """* d_cosim bit order
 vclk clk 0 pulse(0 1.8 2.5n 100p 100p 2.4n 5n)
 vrst rst_n 0 pwl(0 0 5n 0 5.1n 1.8)
 ven en 0 1.8
-aadc [clk rst_n en en en en] [d_clk d_rst_n d_en d_early d_late d_ref] adc_logic
+aadc [clk rst_n {held}] [{inputs}] adc_logic
 .model adc_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
-afsm [d_clk d_rst_n d_en d_early d_late d_ref] [{ports}] order_cosim
+afsm [{inputs}] [{ports}] order_cosim
 .model order_cosim d_cosim simulation="ivlng" sim_args=["order.vvp"] delay=50p
 adac [{ports}] [{nets}] dac_logic
 .model dac_logic dac_bridge out_low=0 out_high=1.8 t_rise=100p t_fall=100p input_load=1e-15
 .control
-tran 10p 80n
+tran 10p 130n
 {measures}
 .endc
 .end
@@ -69,11 +93,13 @@ def test_walking_one_lands_in_port_order(tmp_path):
         assert shutil.which(tool), f"{tool} is not installed"
     subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "order.vvp"),
                     str(ROOT / "tests" / "cases" / "cosim_order.sv")], check=True)
-    ports = cosim_ports()
+    inputs, ports = cosim_lists()
+    held = " ".join(["en"] * (len(inputs) - 2))
     nets = [port[2:] for port in ports]
     measures = "\n".join(f"meas tran t_{net} when v({net})=0.9 rise=1" for net in nets)
-    (tmp_path / "order.sp").write_text(DECK.format(ports=" ".join(ports), nets=" ".join(nets),
-                                                   measures=measures))
+    deck = DECK.format(inputs=" ".join(inputs), held=held, ports=" ".join(ports),
+                       nets=" ".join(nets), measures=measures)
+    (tmp_path / "order.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", "order.sp"], cwd=tmp_path, capture_output=True,
                          text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr

@@ -5,8 +5,11 @@ import re
 import subprocess
 from pathlib import Path
 
+from vq import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["quad_core.spice", "dly_tune.spice", "pd.spice"]
+CODE_BITS = 6
 STDCELLS = "{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # the four load flip-flops of each output as one instance (m = 4): loads need no mismatch of
@@ -49,3 +52,83 @@ def run(deck, name, work, timeout):
     if proc.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted|failed!", log):
         raise RuntimeError(f"ngspice failed on {name}: see {work / (name + '.log')}")
     return log
+
+
+def logged(log, name):
+    """The last 'name = number' of an ngspice log."""
+    values = re.findall(rf"(?m)^{name} = ([-+0-9.eE]+)\s*$", log)
+    if not values:
+        raise RuntimeError(f"the log has no {name}")
+    return float(values[-1])
+
+
+# code search in one ngspice session
+
+def set_code_lines(vector):
+    """Control lines that set the code parameters c5..c0 from a vector."""
+    lines = []
+    for k in range(CODE_BITS):
+        lines.append(f"let level = floor({vector} / {2 ** k}) - 2 * floor({vector} / {2 ** (k + 1)})")
+        lines.append(f"alterparam c{k} = $&level")
+    return "\n".join(lines)
+
+
+def search_lines(tap, conditions=""):
+    """Binary search: clear bits from the top, keep a bit set while D reads early (D before N0).
+    A failed measure keeps its old value, so both edge times are cleared before each trial.
+    conditions are control lines run after each reset (a reset restores the deck's options)."""
+    lines = []
+    for bit in range(CODE_BITS - 1, -1, -1):
+        lines += [
+            f"* bit {bit}",
+            f"let trial = code - {2 ** bit}",
+            set_code_lines("trial"),
+            "reset",
+        ]
+        if conditions:
+            lines.append(conditions)
+        lines += [
+            "tran 2p $&t_search 0 10p",
+            "let t_n0 = 0",
+            "let t_d = 0",
+            "meas tran t_n0 when v(xcore.n0)=$&half rise=1 from=$&t_probe",
+            "let t_from = t_n0 - t_window",
+            "meas tran t_d when v(xcore.d)=$&half rise=1 from=$&t_from",
+            "if t_n0 le t_probe",
+            "  echo \"trial_failed = 1\"",
+            "end",
+            "if t_d le t_from",
+            "  echo \"trial_failed = 1\"",
+            "end",
+            "let residue = t_d - t_n0",
+            f"echo \"trial tap {tap} code $&trial residue $&residue\"",
+            "if abs(residue) lt abs(best_residue)",
+            "  let best_residue = residue",
+            "  let best_code = trial",
+            "end",
+            "if residue ge 0",
+            "  let code = trial",
+            "end",
+        ]
+    return "\n".join(lines)
+
+
+def path_figures(path, fclk, vdd, settle_periods=4):
+    """Phase error, duty cycles and the residue check of a path waveform (ck0, ck90 and the
+    internal edges a, b, d, n0), measured after settle_periods."""
+    period = 1.0 / fclk
+    waves = measure.read_wrdata(path)
+    time = waves["time"]
+    window = time > settle_periods * period
+    t = time[window]
+    ck0 = measure.wave(waves, "ck0")[window]
+    ck90 = measure.wave(waves, "ck90")[window]
+    error, _ = measure.phase_error_deg(t, ck0, ck90, vdd / 2, period)
+    duty_i = measure.duty_cycle_pct(t, ck0, vdd / 2)
+    duty_q = measure.duty_cycle_pct(t, ck90, vdd / 2)
+    valid, ratio = measure.residue_valid(
+        t, measure.wave(waves, "xcore.d")[window], measure.wave(waves, "xcore.n0")[window],
+        measure.wave(waves, "xcore.a")[window], measure.wave(waves, "xcore.b")[window],
+        vdd / 2, period)
+    return dict(phase_err_deg=error, duty_i_pct=duty_i, duty_q_pct=duty_q, valid=valid,
+                ratio=ratio)

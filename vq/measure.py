@@ -380,11 +380,60 @@ def search_report(path, settle_periods=2):
         print(f"{name} {np.mean(falls) * 1e12:.1f} {np.mean(rises) * 1e12:.1f}")
 
 
+def variant_figures(path, cal_period=5e-9, settle_periods=2):
+    """Figures of a top-bench variant: the state at the end, and the outputs after the last rise
+    of done. The deck writes the time of its event (clock start, en rise, recalibration request)
+    as the constant vector 'event'; the relock is counted in calibration clocks from it."""
+    waves = read_wrdata(path)
+    time = waves["time"]
+    vdd = float(np.median(wave(waves, "avdd")))
+    level = vdd / 2.0
+    event = float(wave(waves, "event")[-1])
+    if not time[0] <= event < time[-1]:
+        raise MeasureError(f"the event at {event * 1e9:.2f} ns is outside the transient")
+    done = wave(waves, "cal_done")
+    rises = crossings(time, done, level, rising=True)
+    after = rises[rises > event]
+    done_end = float(done[-1]) > level
+    err_end = float(wave(waves, "cal_err")[-1]) > level
+    _printed("done_rises", rises.size)
+    _printed("done_end", int(done_end))
+    _printed("err_end", int(err_end))
+    _printed("lock_tap", round(float(wave(waves, "tap_bus")[-1])))
+    _printed("lock_code", round(float(wave(waves, "code_bus")[-1])))
+    if not (done_end and after.size):
+        _printed("quad_ok", 0)
+        _printed("relock_cycles", 999)
+        return
+    _printed("relock_cycles", float((after[-1] - event) / cal_period))
+    clock = crossings(time, wave(waves, "clk_p"), level, rising=True)
+    start = after[-1]
+    clock_period = period(clock[clock > start])
+    window = time >= start + settle_periods * clock_period
+    if time[-1] - (start + settle_periods * clock_period) < 4 * clock_period:
+        raise MeasureError("fewer than four clock periods after the last lock")
+    t = time[window]
+    outputs = [(name, wave(waves, name)[window]) for name in ("ck0", "ck90", "ck180", "ck270")]
+    ok, reasons = quadrature_ok(t, outputs, vdd, clock_period)
+    for reason in reasons:
+        print(f"note: {reason}")
+    error, signed = phase_error_deg(t, outputs[0][1], outputs[1][1], level, clock_period)
+    _printed("quad_ok", 1 if (ok and not err_end) else 0)
+    _printed("clock_period_ps", clock_period * 1e12)
+    _printed("phase_err_deg", error)
+    _printed("phase_err_signed_deg", signed)
+    _printed("duty_i_pct", duty_cycle_pct(t, outputs[0][1], level))
+    _printed("duty_q_pct", duty_cycle_pct(t, outputs[1][1], level))
+
+
 def main(argv):
-    """python3 -m vq.measure top|pwrdn|search [FILE]: a relative FILE is taken in $SIGNOFF_DIR.
-    search prints the trial table and mix transitions of a top-bench waveform (no figures)."""
-    if len(argv) not in (1, 2) or argv[0] not in ("top", "pwrdn", "search"):
-        print("usage: python3 -m vq.measure top|pwrdn|search [WAVEFORM_FILE]", file=sys.stderr)
+    """python3 -m vq.measure top|pwrdn|variant|search [FILE]: a relative FILE is taken in
+    $SIGNOFF_DIR. search prints the trial table and mix transitions of a top-bench waveform (no
+    figures)."""
+    kinds = ("top", "pwrdn", "variant", "search")
+    if len(argv) not in (1, 2) or argv[0] not in kinds:
+        print("usage: python3 -m vq.measure top|pwrdn|variant|search [WAVEFORM_FILE]",
+              file=sys.stderr)
         return 2
     if argv[0] == "search":
         argv = [argv[0], argv[1] if len(argv) == 2 else "top.txt"]
@@ -394,6 +443,8 @@ def main(argv):
     try:
         if argv[0] == "top":
             top_figures(path)
+        elif argv[0] == "variant":
+            variant_figures(path)
         elif argv[0] == "search":
             search_report(path)
         else:

@@ -1,10 +1,11 @@
 """Phase-noise floor of the clock path, estimated from per-stage .noise results.
 
-Each stage biased at its trip point gives an integrated output noise vn (V rms); over its slew
-rate sr (V/s) at mid-supply that is a timing jitter vn / sr per edge. Independent stages add in
-variance, and a white jitter sampled once per period has a phase-noise floor
-L = (2 pi)^2 fclk sigma^2 (single sideband). This is an estimate: ngspice has no periodic noise
-analysis and its devices are silent in transient.
+Two estimates of the timing jitter per edge, both from stages biased at their trip points.
+Wideband: the integrated output noise vn (V rms) of each stage over its slew rate sr (V/s).
+Transition: the noise current of the devices that drive a node, integrated over the node's
+transition only. Independent stages add in variance, and a white jitter sampled once per period
+has a phase-noise floor L = (2 pi)^2 fclk sigma^2 (single sideband). Both are estimates: ngspice
+has no periodic noise analysis and its devices are silent in transient.
 """
 
 import math
@@ -12,6 +13,8 @@ import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 # stages of the Q path at the typical lock at 0.8 GHz (inbuf, DT1 and DT2 at tap 3, DF1, the
 # interpolator): (noise copy, slew node)
@@ -22,6 +25,21 @@ Q_PATH = (
     + [("stage", "stage")] * 3 + [("tap", "tap")]
     + [("pi", "pi")]
 )
+
+
+# the same path node by node for the transition estimate: (spectrum file, slew node); the
+# interpolator counts its mix node and its output inverter apart
+TRANSITION_PATH = (
+    [("fine", "fine")] * 2
+    + [("stage", "stage")] * 3 + [("tap", "tap")]
+    + [("fine", "df")]
+    + [("stage", "stage")] * 3 + [("tap", "tap")]
+    + [("mix", "mix"), ("pi", "pi")]
+)
+
+# band in which a node's impedance is its capacitance alone, above its pole and below the
+# devices' own gate and junction resistances: S(f) (2 pi f)^2 is flat there at Si / C^2
+CAPACITIVE_BAND = (5e9, 3e10)
 
 
 class NoiseError(Exception):
@@ -55,6 +73,68 @@ def jitter_variance(figures, path=Q_PATH):
     return total
 
 
+def read_spectrum(path):
+    """Frequency and summed density (V^2/Hz) of a wrdata file of per-device spectra."""
+    try:
+        rows = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise NoiseError(f"no spectrum {path}") from error
+    if len(rows) < 3 or not rows[0].split() or rows[0].split()[0] != "frequency":
+        raise NoiseError(f"{path} is not a spectrum with a header")
+    try:
+        data = np.array([[float(x) for x in row.split()] for row in rows[1:] if row.strip()])
+    except ValueError as error:
+        raise NoiseError(f"unreadable number in {path}") from error
+    if data.ndim != 2 or data.shape[1] < 2 or data.shape[1] != len(rows[0].split()):
+        raise NoiseError(f"{path} has ragged or missing columns")
+    frequency, density = data[:, 0], np.sum(data[:, 1:] ** 2, axis=1)
+    if not (np.all(np.isfinite(density)) and np.all(density > 0) and np.all(np.diff(frequency) > 0)):
+        raise NoiseError(f"{path} has a non-positive density or unordered frequencies")
+    return frequency, density
+
+
+def current_over_capacitance(frequency, density, band=CAPACITIVE_BAND):
+    """Si / C^2 (V^2/s) of a node: the median of S(f) (2 pi f)^2 over the capacitive band."""
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 4:
+        raise NoiseError("too few points in the capacitive band")
+    return float(np.median(density[inside] * (2 * np.pi * frequency[inside]) ** 2))
+
+
+def whole_band(frequency, density):
+    """Integrated density (V^2) over the whole spectrum, trapezoids on its own grid."""
+    return float(np.sum(np.diff(frequency) * (density[1:] + density[:-1]) / 2))
+
+
+def transition_variance(ratio, total, sr, half):
+    """Timing variance (s^2) of one edge at a node.
+
+    A white noise current Si (A^2/Hz, one-sided) integrated over the transition dt = half / sr
+    into the node's capacitance C gives sigma_v^2 = Si dt / (2 C^2), never more than the
+    node's noise over the whole band (total). Over the slew, sigma_t = sigma_v / sr."""
+    if not all(x > 0 and math.isfinite(x) for x in (ratio, total, sr, half)):
+        raise NoiseError(f"unusable figures Si/C^2 {ratio}, total {total}, slew {sr}, half {half}")
+    dt = half / sr
+    return min(ratio * dt / 2, total) / sr ** 2
+
+
+def transition_jitter_variance(figures, folder, path=TRANSITION_PATH):
+    """Sum over the path of the transition estimate, spectra read from the run folder."""
+    if "half_v" not in figures:
+        raise NoiseError("no half_v in the log")
+    nodes = {}
+    total = 0.0
+    for node, slew in path:
+        if node not in nodes:
+            frequency, density = read_spectrum(Path(folder) / f"spectrum_{node}.txt")
+            nodes[node] = (current_over_capacitance(frequency, density),
+                           whole_band(frequency, density))
+        if f"sr_{slew}" not in figures:
+            raise NoiseError(f"no figure sr_{slew}")
+        total += transition_variance(*nodes[node], figures[f"sr_{slew}"], figures["half_v"])
+    return total
+
+
 def floor_dbc(fclk, variance):
     """Phase-noise floor in dBc/Hz of a white jitter of this variance sampled at fclk."""
     if fclk <= 0 or variance <= 0:
@@ -68,9 +148,16 @@ def main(argv):
         figures = read_figures(path.read_text())
         if "noise_fclk" not in figures:
             raise NoiseError("no noise_fclk in the log")
-        variance = jitter_variance(figures)
-        print(f"jitter_fs = {math.sqrt(variance) * 1e15:.4g}")
-        print(f"pn_floor_dbc = {floor_dbc(figures['noise_fclk'], variance):.4g}")
+        wideband = jitter_variance(figures)
+        transition = transition_jitter_variance(figures, path.parent)
+        fclk = figures["noise_fclk"]
+        print(f"jitter_wideband_fs = {math.sqrt(wideband) * 1e15:.4g}")
+        print(f"pn_floor_wideband_dbc = {floor_dbc(fclk, wideband):.4g}")
+        print(f"jitter_fs = {math.sqrt(transition) * 1e15:.4g}")
+        # the row reads the transition estimate: an edge passes a node's trip point in dt, far
+        # shorter than the node's own time constant, so the stage's gain over the whole band
+        # never builds up on a passing edge
+        print(f"pn_floor_dbc = {floor_dbc(fclk, transition):.4g}")
     except (OSError, NoiseError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

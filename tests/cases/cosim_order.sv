@@ -5,6 +5,10 @@ module cosim_order (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       recal,
+    input  logic       ovr_load,
+    input  logic [1:0] ovr_tap,
+    input  logic [5:0] ovr_code,
     input  logic       early,
     input  logic       late,
     input  logic       ref_div,
@@ -12,12 +16,15 @@ module cosim_order (
     output logic [5:0] cap,
     output logic       pd_en,
     output logic       done,
-    output logic       err
+    output logic       err,
+    output logic [1:0] rb_tap,
+    output logic [5:0] rb_code
 );
-  logic [3:0] count;
+  logic [4:0] count;
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) count <= 4'd15;
-    else count <= (count == 4'd12) ? 4'd0 : count + 4'd1;
-  // tap[3] goes high at the first clock after reset, err at the thirteenth
-  assign {tap, cap, pd_en, done, err} = (count == 4'd15) ? 13'b0 : (13'b1 << (4'd12 - count));
+    if (!rst_n) count <= 5'd31;
+    else count <= (count == 5'd20) ? 5'd0 : count + 5'd1;
+  // tap[3] goes high at the first clock after reset, rb_code[0] at the twenty-first
+  assign {tap, cap, pd_en, done, err, rb_tap, rb_code} =
+      (count == 5'd31) ? 21'b0 : (21'b1 << (5'd20 - count));
 endmodule

@@ -1,0 +1,366 @@
+"""Drift bench: the code found at one end of temperature or supply, the path at the other end."""
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from vq import measure  # noqa: E402
+from vq import decks  # noqa: E402
+from vq.decks import CODE_BITS, includes, logged, search_lines, set_code_lines  # noqa: E402
+from vq.decks import snapshot_parents  # noqa: E402
+
+COLD, HOT = -20.0, 100.0
+LOW, HIGH = 1.62, 1.98
+NOMINAL_TEMP = 27.0
+
+SEARCH_PERIODS = 6
+PATH_PERIODS = 10
+SETTLE_PERIODS = 4
+
+WINDOW_SUPPLY_STEPS = (-0.18, -0.1, -0.05, 0.05, 0.1, 0.18)
+WINDOW_TEMPS = (COLD, HOT)
+
+
+class Point:
+    """A supply and temperature at which the deck runs."""
+
+    def __init__(self, name, supply, temp):
+        self.name, self.supply, self.temp = name, supply, temp
+
+    def lines(self):
+        """Control lines around a reset: alterparam must come before it, and option temp after
+        it, because a reset restores the deck's own .temp."""
+        return f"alterparam supply = {self.supply}", f"option temp={self.temp}"
+
+
+# measurements
+
+def edge_offset(time, reference, other, level):
+    """Mean of (nearest rising edge of other - rising edge of reference), over every rising edge
+    of reference; signed, in seconds."""
+    reference_edges = measure.crossings(time, reference, level, rising=True)
+    other_edges = measure.crossings(time, other, level, rising=True)
+    if reference_edges.size < 2 or other_edges.size < 2:
+        raise measure.MeasureError("fewer than two rising edges: no edge offset")
+    nearest = [other_edges[np.argmin(np.abs(other_edges - edge))] - edge for edge in reference_edges]
+    return float(np.mean(nearest))
+
+
+def path_drift(path, fclk, supply):
+    """Figures of a path waveform held away from its lock: phase error, duty cycles, the signed
+    residue D - N0 over half of B - A, and the spacings B - A and N0 - C in ps."""
+    figures = decks.path_figures(path, fclk, supply, SETTLE_PERIODS)
+    waves = measure.read_wrdata(path)
+    window = waves["time"] > SETTLE_PERIODS / fclk
+    time = waves["time"][window]
+    level = supply / 2
+
+    def edges(name):
+        return measure.wave(waves, name)[window]
+
+    fine = edge_offset(time, edges("xcore.a"), edges("xcore.b"), level)
+    if fine <= 0:
+        raise measure.MeasureError("B does not follow A: no fine delay")
+    residue = edge_offset(time, edges("xcore.n0"), edges("xcore.d"), level)
+    return dict(phase_err_deg=figures["phase_err_deg"], duty_i_pct=figures["duty_i_pct"],
+                duty_q_pct=figures["duty_q_pct"], residue_ratio=residue / (fine / 2),
+                residue_ps=residue * 1e12, spacing_i_ps=fine * 1e12,
+                spacing_q_ps=edge_offset(time, edges("xcore.c"), edges("xcore.n0"), level) * 1e12)
+
+
+def _checked(values):
+    values = [float(value) for value in values]
+    if not values:
+        raise ValueError("no cases to take a worst of")
+    if not all(np.isfinite(values)):
+        raise ValueError("a case has no finite figure")
+    return values
+
+
+def worst_phase(values):
+    """The largest phase error of the cases."""
+    return max(_checked(values))
+
+
+def worst_duty(values):
+    """The duty cycle farthest from 50 %, as the value itself."""
+    return max(_checked(values), key=lambda value: abs(value - 50.0))
+
+
+# decks
+
+def tap_lines(vector):
+    """Control lines that force the tap held in a vector."""
+    lines = []
+    for tap in (4, 3, 2, 1):
+        lines.append(f"let on = {vector} eq {tap}")
+        lines.append(f"alterparam t{tap} = $&on")
+    return "\n".join(lines)
+
+
+def lock_lines(point):
+    """cal_fsm's search at one point: taps 4, 3 and 2 tested at code 0 going shorter while D
+    reads late, then the code search on the chosen tap. Leaves tap_NAME and code_NAME."""
+    before, after = point.lines()
+    lines = [f"* lock at {point.name}", before, f"let half = {point.supply / 2}", "let tap_sel = 4",
+             "let zero = 0", set_code_lines("zero")]
+    for tap in (4, 3, 2):
+        lines += [
+            f"if tap_sel eq {tap}",
+            tap_lines("tap_sel"),
+            "reset",
+            after,
+            "tran 2p $&t_search 0 10p",
+            "let t_n0 = 0",
+            "let t_d = 0",
+            "meas tran t_n0 when v(xcore.n0)=$&half rise=1 from=$&t_probe",
+            "let t_from = t_n0 - t_window",
+            "meas tran t_d when v(xcore.d)=$&half rise=1 from=$&t_from",
+            "if t_n0 le t_probe",
+            "  echo \"trial_failed = 1\"",
+            "end",
+            "if t_d le t_from",
+            "  echo \"trial_failed = 1\"",
+            "end",
+            "let residue = t_d - t_n0",
+            f"echo \"tap test {tap} residue $&residue\"",
+            "if residue ge 0",
+            f"  let tap_sel = {tap - 1}",
+            "end",
+            "end",
+        ]
+    lines += [
+        tap_lines("tap_sel"),
+        f"let code = {2 ** CODE_BITS - 1}",
+        "let best_code = code",
+        "let best_residue = 1",
+        search_lines("$&tap_sel", after),
+        f"let tap_{point.name} = tap_sel",
+        f"let code_{point.name} = best_code",
+        f"echo \"lock_tap_{point.name} = $&tap_sel\"",
+        f"echo \"lock_code_{point.name} = $&best_code\"",
+        f"echo \"lock_residue_{point.name} = $&best_residue\"",
+    ]
+    return "\n".join(lines)
+
+
+def path_lines(case, lock, point):
+    """The path at point with lock's tap and code held, written to path_CASE.txt."""
+    before, after = point.lines()
+    return "\n".join([
+        f"* path {case}: {lock.name} code at {point.name}",
+        set_code_lines(f"code_{lock.name}"),
+        tap_lines(f"tap_{lock.name}"),
+        before,
+        "reset",
+        after,
+        "tran 2p $&t_path 0 10p",
+        f"wrdata path_{case}.txt v(ck0) v(ck90) v(xcore.a) v(xcore.b) v(xcore.c) v(xcore.d) v(xcore.n0)",
+    ])
+
+
+def session_deck(title, fclk, locks, paths):
+    """One ngspice session: a search at each lock point, the path at each lock point with its
+    own code (case at_NAME), then each further path (case, lock, point)."""
+    supply = locks[0].supply
+    code_params = " ".join(f"c{k}=1" for k in range(CODE_BITS - 1, -1, -1))
+    caps = "\n".join(f"vcap{k} cap{k} 0 {{c{k}*supply}}" for k in range(CODE_BITS - 1, -1, -1))
+    taps = "\n".join(f"vtap{k} tap{k} 0 {{t{k}*supply}}" for k in (4, 3, 2, 1))
+    state = "\n".join(f"let tap_{lock.name} = 0\nlet code_{lock.name} = 0" for lock in locks)
+    paths = [(f"at_{lock.name}", lock, lock) for lock in locks] + paths
+    body = "\n\n".join([lock_lines(lock) for lock in locks]
+                       + [path_lines(case, lock, point) for case, lock, point in paths])
+    return f"""* drift bench: {title}
+{includes()}
+.param period={{1/{fclk}}} edge=100p supply={supply}
+.param t4=1 t3=0 t2=0 t1=0
+.param {code_params}
+.param t_search={{{SEARCH_PERIODS}*period}}
+.param t_path={{{PATH_PERIODS}*period}}
+.csparam t_search={{t_search}}
+.csparam t_path={{t_path}}
+.csparam t_probe={{t_search-2.5*period}}
+.csparam t_window={{period/2}}
+
+* sources
+vavdd avdd 0 {{supply}}
+vdvdd dvdd 0 {{supply}}
+vload vload 0 {{supply}}
+ven en 0 {{supply}}
+vpd pd_en 0 0
+{taps}
+{caps}
+vclkp clk_p_src 0 pwl(0 0 {{edge}} {{supply}} {{period/2}} {{supply}} {{period/2+edge}} 0 {{period}} 0) r=0
+vclkn clk_n_src 0 pwl(0 {{supply}} {{edge}} 0 {{period/2}} 0 {{period/2+edge}} {{supply}} {{period}} {{supply}}) r=0
+rclkp clk_p_src clk_p 200
+rclkn clk_n_src clk_n 200
+cclkp clk_p 0 30f
+cclkn clk_n 0 30f
+
+* DUT
+xcore clk_p clk_n en pd_en tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
++ ck0 ck90 ck180 ck270 early late ref_div avdd 0 dvdd 0 quad_core
+
+* loads: four flip-flop clock pins as one instance (m = 4) and 20 fF per output
+{decks.LOADS}
+.save v(ck0) v(ck90) v(xcore.a) v(xcore.b) v(xcore.c) v(xcore.d) v(xcore.n0)
+
+* control
+* Vectors that the searches change are made here, before the first transient, so that they live
+* in the constant plot: one first made after a transient is lost with that transient's plot.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let trial = 0
+let code = {2 ** CODE_BITS - 1}
+let best_code = code
+let best_residue = 1
+let tap_sel = 4
+{state}
+
+{body}
+.endc
+.end
+"""
+
+
+# runs
+
+def run_session(name, deck, work):
+    """Run one session in its own folder; returns (folder, log, CPU seconds)."""
+    folder = work / name
+    folder.mkdir(exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = decks.run(deck, "drift", folder, timeout=5400)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return folder, log, cpu
+
+
+def lock_of(log, lock):
+    """The tap and code that a session's search found at one lock point. A search that ends
+    with no valid lock (tap 1 late at code 0, every trial early) shows as a residue beyond half
+    of B - A on the path at that point, which session() rejects."""
+    tap = int(round(logged(log, f"lock_tap_{lock.name}")))
+    code = int(round(logged(log, f"lock_code_{lock.name}")))
+    residue = logged(log, f"lock_residue_{lock.name}")
+    if not 1 <= tap <= 4 or not 0 <= code < 2 ** CODE_BITS:
+        raise RuntimeError(f"no lock at {lock.name}: tap {tap}, code {code}")
+    return tap, code, residue
+
+
+def session(name, title, fclk, locks, paths, work):
+    """Run a session and return the figures of each path case."""
+    folder, log, cpu = run_session(name, session_deck(title, fclk, locks, paths), work)
+    trials = re.findall(r"(?m)^trial tap \d code ", log)
+    if len(trials) != CODE_BITS * len(locks) or re.search(r"(?m)^trial_failed = 1", log):
+        raise RuntimeError(f"{name}: the search did not measure every trial")
+    found = {lock.name: lock_of(log, lock) for lock in locks}
+    paths = [(f"at_{lock.name}", lock, lock) for lock in locks] + paths
+    results = {}
+    for case, lock, point in paths:
+        tap, code, lock_residue = found[lock.name]
+        figures = path_drift(folder / f"path_{case}.txt", fclk, point.supply)
+        figures.update(lock_tap=tap, lock_code=code, lock_residue_ps=lock_residue * 1e12)
+        results[case] = figures
+    # the held code must be calibrated where it was found, as in the taps bench
+    for lock in locks:
+        ratio = results[f"at_{lock.name}"]["residue_ratio"]
+        if abs(ratio) >= 1:
+            raise RuntimeError(f"{name}: residue {ratio:.2f} of half B - A at {lock.name}, "
+                               f"where the code was found")
+    for case, lock, point in paths:
+        results[case]["drift_ps"] = results[case]["residue_ps"] - results[f"at_{lock.name}"]["residue_ps"]
+    return results, cpu
+
+
+def drift_cases(process, supply, temp, fclk, work):
+    """The temperature cases at the corner's supply, and at tt the supply cases at its
+    temperature. Returns (figures by case, CPU seconds by session)."""
+    cold, hot = Point("cold", supply, COLD), Point("hot", supply, HOT)
+    results, cpu = {}, {}
+    cases, cpu["temp"] = session("temp", "temperature with the code held", fclk, [cold, hot],
+                                 [("temp_up", cold, hot), ("temp_down", hot, cold)], work)
+    results.update(cases)
+    if process == "tt":
+        low, high = Point("low", LOW, temp), Point("high", HIGH, temp)
+        cases, cpu["supply"] = session("supply", "supply with the code held", fclk, [low, high],
+                                       [("supply_up", low, high), ("supply_down", high, low)], work)
+        results.update(cases)
+    return results, cpu
+
+
+def window_cases(process, supply, fclk, work):
+    """Lock at the nominal point, then the path at steps of supply (tt) and temperature."""
+    nominal = Point("nominal", supply, NOMINAL_TEMP)
+    paths = [(f"temp_{temp_name(temp)}", nominal, Point(f"t{temp_name(temp)}", supply, temp))
+             for temp in WINDOW_TEMPS]
+    if process == "tt":
+        paths += [(f"supply_{step_name(step)}", nominal,
+                   Point(f"v{step_name(step)}", round(supply + step, 3), NOMINAL_TEMP))
+                  for step in WINDOW_SUPPLY_STEPS]
+    results, cpu = session("window", "window around the nominal lock", fclk, [nominal], paths, work)
+    return results, {"window": cpu}
+
+
+def temp_name(temp):
+    return f"m{-temp:g}c" if temp < 0 else f"{temp:g}c"
+
+
+def step_name(step):
+    millivolts = round(abs(step) * 1000)
+    return f"{'m' if step < 0 else 'p'}{millivolts:03d}mv"
+
+
+FIGURES = ("phase_err_deg", "duty_i_pct", "duty_q_pct", "lock_tap", "lock_code", "residue_ratio",
+           "drift_ps", "spacing_i_ps", "spacing_q_ps", "lock_residue_ps")
+
+
+def report(results, cpu):
+    """Figures of every case, and the worst over the temperature and over the supply cases."""
+    lines = []
+    for case, figures in results.items():
+        lines += [f"{name}_{case} = {figures[name]:.5g}" for name in FIGURES]
+    for group in ("temp", "supply"):
+        cases = [figures for case, figures in results.items()
+                 if case in (f"{group}_up", f"{group}_down")]
+        if not cases:
+            continue
+        lines.append(f"{group}_phase_err_deg = {worst_phase([c['phase_err_deg'] for c in cases]):.5g}")
+        lines.append(f"{group}_duty_i_pct = {worst_duty([c['duty_i_pct'] for c in cases]):.5g}")
+        lines.append(f"{group}_duty_q_pct = {worst_duty([c['duty_q_pct'] for c in cases]):.5g}")
+    lines += [f"cpu_s_{name} = {seconds:.1f}" for name, seconds in cpu.items()]
+    return lines
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    process = os.environ["SIGNOFF_PROCESS"]
+    supply = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    fclk = float(os.environ["SIGNOFF_FCLK"])
+    snapshot_parents(work)
+
+    # DRIFT_WINDOW (make drift-window): one lock at the nominal point, paths at steps around it
+    if os.environ.get("DRIFT_WINDOW"):
+        results, cpu = window_cases(process, supply, fclk, work)
+    else:
+        results, cpu = drift_cases(process, supply, temp, fclk, work)
+    print("\n".join(report(results, cpu)))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, measure.MeasureError, KeyError,
+            subprocess.TimeoutExpired) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -109,6 +109,10 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item s
 | `make bench-inbuf`, `make bench-dly-tune`, `make bench-pd`, `make bench-pi`, `make bench-taps` | block benches, whose results are recorded in `doc/` |
 | `make layout` | the Magic script of the drawn core alone |
 | `make logic` | the Icarus bench of the calibration logic alone |
+| `make flow` | the calibration logic through the kit's OpenROAD flow (in `build/flow`) |
+| `make bench-model`, `make bench-drift`, `make drift-window` | the model bench at one corner; the drift bench; the recalibration window (records in `doc/`) |
+| `make -j7 variants` | the top bench's start-up and control variants at tt and 0.8 GHz (records in `doc/`) |
+| `make datasheet-plots RUN=...` | the datasheet's plots from a sign-off run of vicinal_quad |
 
 The configurations are `signoff/vicinal_quad.toml` (the whole circuit, every locked row),
 `signoff/pi_quad.toml` (the drawn core alone: DRC, LVS, extraction and its own phase-error row)
@@ -120,19 +124,25 @@ specification's ranges). CI (`.ci/run`) installs what the project uses and runs 
 | signal | direction | domain | description |
 |---|---|---|---|
 | clk_p, clk_n | in | avdd | differential input clock, 0.5 to 0.8 GHz, rail to rail |
-| en | in | avdd | macro enable; low is power-down (rails parked, keepers and detector off, one interpolator branch off) |
-| cal_clk | in | dvdd | calibration clock, 200 MHz |
-| rst_n | in | dvdd | reset of the calibration logic, asserted asynchronously; a rising edge starts a calibration |
+| en | in | avdd | macro enable; low is power-down (rails parked, keepers and detector off, one interpolator branch off) and holds the search at its start |
+| cal_clk | in | dvdd | calibration clock, 200 MHz, free-running |
+| rst_n | in | dvdd | reset of the calibration logic, asserted asynchronously; its release starts a calibration |
+| cal_recal | in | dvdd | recalibration request: a rising edge reruns the search without a reset |
+| cal_ovr | in | dvdd | override strobe: a rising edge loads cal_ovr_tap and cal_ovr_code and holds them |
+| cal_ovr_tap[1:0], cal_ovr_code[5:0] | in | dvdd | tap index (0 is tap 1) and code of the override, steady for four clocks after the strobe |
 | ck0, ck90, ck180, ck270 | out | avdd | quadrature clocks, each sized for four sky130_fd_sc_hd flip-flop clock pins and 20 fF |
 | cal_done | out | dvdd | calibration ended with a valid code |
 | cal_err | out | dvdd | calibration failed: clock too fast for the shortest setting, too slow for the longest, silent detector, or the input clock stopped during the search |
+| cal_tap[1:0], cal_code[5:0] | out | dvdd | read-back of the tap index and code in use |
 | avdd, avss | supply | | analog supply, 1.62 to 1.98 V |
 | dvdd, dvss | supply | | supply of the calibration logic and its buffers |
 
 Pull en low whenever the input clock stops: with en high and the clock stopped, the 90 and
 270 degree interpolators see their inputs at opposite levels and draw contention current
-(`istop_ua` of the pwrdn bench). Calibration runs once after each release of rst_n, with the
-input clock already running; the code then stays fixed.
+(`istop_ua` of the pwrdn bench). Calibration runs once after each release of rst_n, after en
+rises, and on each cal_recal request; the code then stays fixed, and the search clock is gated
+off. The datasheet in `doc/` gives the sequences, the drift window and the input clock's
+requirements, and the logic's record gives its ports and sequences.
 
 ## Key parameters
 
@@ -161,13 +171,13 @@ benches where named.
 |---|---|---|
 | schematic | inbuf, keeper, dly_stage, tap_mux, dly_fine, pi, saff (xschem, `xschem/`) | simulated at tt, ss, ff and the crossings |
 | schematic | dly_tune, pi_quad, pd, quad_core, vicinal_quad (SPICE, `spice/`) | simulated at tt, ss, ff |
-| RTL | cal_fsm (`rtl/cal_fsm.sv`), four taps | simulated in Icarus and in ngspice through d_cosim |
-| model | real-number model of phase error and duty cycle | not built |
+| RTL | cal_fsm and cal_search (`rtl/`), four taps, recalibration, override, read-back, clock gate | simulated in Icarus around the model and in ngspice through d_cosim |
+| model | real-number model of phase error and duty cycle (`model/vq_model.sv`), parameters from block runs | built; agrees with the transistors at tt and ff, not at ss (pending) |
 | layout | pi_quad (`layout/pi_quad.tcl`, Magic) | drawn, 89.8 x 20.1 um |
 | extraction | pi_quad, C only | simulated in every bench of the whole circuit |
 | DRC | pi_quad (KLayout deck and Magic rules) | clean |
 | LVS | pi_quad (Magic and netgen) | match |
-| flow | cal_fsm through the kit's OpenROAD flow | not run |
+| flow | cal_fsm through the kit's stock OpenROAD flow, sky130hd, 200 MHz (`flow/`) | routed, no violation, slack met at slow and fast |
 
 ## Files
 
@@ -176,12 +186,14 @@ benches where named.
 | `xschem/` | leaf schematics and the keeper's symbol; netlisted by make into `build/sch/` |
 | `spice/` | hand-written parents: dly_tune, pi_quad, pd, quad_core, vicinal_quad |
 | `layout/` | the Magic script of the drawn interpolator core |
-| `rtl/`, `tb/` | cal_fsm and its Icarus bench |
-| `benches/` | top, pwrdn, mismatch, taps, noise and interp benches; block benches in `benches/blocks/` |
+| `rtl/`, `tb/` | cal_fsm, cal_search and their Icarus bench around the model |
+| `model/` | the real-number model, its Icarus top and the parameter files of tt, ss and ff |
+| `flow/` | the OpenROAD flow script, its configuration and constraints |
+| `benches/` | top, top variants, pwrdn, mismatch, taps, noise, model, drift and interp benches; block benches in `benches/blocks/` |
 | `vq/` | phase, duty-cycle, current, search and noise measurements (pytest tests in `tests/`) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | bench and layout records, design review, design failures |
-| `tools/` | the block-bench runner, the logic bench's command and the plot scripts |
+| `tools/` | the block-bench runner, the logic bench's command, the model's fit and the plot scripts |
 
 ## CI
 

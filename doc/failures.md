@@ -229,3 +229,102 @@ come from schematic simulations in ngspice (block benches under `benches/blocks/
   hierarchy. Cause: the extraction is flat, and the net is named xck0_mix there. Fix: the top
   bench probes the flat names, and a 12 ns copy of the deck under `signoff sim` (about a minute)
   is run before a long run whenever the probes change.
+
+## Calibration logic and its flow
+
+- **The bench's detector missed a second change of setting.** After a recalibration the search
+  goes to its start and to the first tap test on consecutive clocks, 5 ns apart, and the bench's
+  detector answered for the first of the two, since its always block was still waiting out its
+  5 to 8 ns and never saw the second. The search read late where the model said early, and the
+  trials differed from the ideal search. Fix: each change of setting schedules its own answer,
+  and only the latest is shown.
+- **A bench that hung on a missed request.** `wait (done || err || $realtime - start > limit)`
+  never times out, because a wait is only evaluated again when one of its signals changes. With
+  the planted fault, done stayed set and the bench ran until the runner's time-out. Fix: every
+  wait with a limit is a fork of the wait and a delay, joined on the first.
+- **Half-cycle path from the detector synchroniser.** The answer leaves the second flip-flop on
+  the falling edge and decides the search on the next rising edge. With the search as one
+  always block, the path was 1.46 ns short at the slow corner after global routing (the flow's
+  own report). Fix: the next state is computed for each of the three answers and the answer
+  picks one in cal_answer. Kept as RTL, synthesis folded that choice into a half adder and a
+  deeper tree (-0.55 ns at the slow corner on the synthesised netlist with ideal clocks), so the two multiplexers of each
+  bit are the kit's cells, instantiated. The runs after each step are listed in the logic record.
+- **Stale clock monitor after the gate.** On the gated clock, the input clock monitor kept the
+  history of the moment the gate closed, so a search restarted with the input clock still
+  stopped could see an old edge, count the clock as running, and end in err where the previous
+  logic waited. A random comparison with the previous RTL (400,000 clocks) found 10,577
+  mismatched clocks, and none with the gate held open. Fix: the monitor runs on the
+  free-running clock, and the comparison then found none. The logic bench keeps the case that
+  showed it (after lock, the input clock stopped and en low for two clocks), which ended in err
+  with the monitor on the gated clock.
+- **Routing violations at the die edge.** With the stock 1 um core margin, met3 pins at the right
+  edge sat next to the power grid's via stacks beside the last met4 stripe, and the router still
+  had 6 spacing violations between VSS and those pins after 32 iterations, when the run was
+  stopped. Fix: a 4 um core margin, with which the route ends clean.
+- **SystemVerilog that the flow's default front end rejects.** Yosys' own Verilog reader stopped at
+  a function that returns a packed struct. Fix: the flow reads the RTL with the slang front end
+  (SYNTH_HDL_FRONTEND = slang), which the kit's Yosys has built in.
+- **A fake input clock edge after reset.** The monitor's edge detector resets to 000, so with the
+  divided clock stopped high its first sample looked like an edge and the monitor counted the
+  input clock as running for four clocks. Around the model at ss and 0.5 GHz, with the input
+  clock starting 27 ns after reset release, the search took its first tap test on the silent
+  detector's tie, stayed on tap 4 and locked at code 56, a period off (the logic bench's "clock
+  starting late" case, which the replica used before had passed by the divider's phase). This
+  was in the previous logic too. Fix: each stage of the edge detector counts only once it holds
+  a sample of ref_div.
+- **A restarted search that ended in err after a short en pulse.** The top bench's variant 3
+  (tt, 0.8 GHz, en low from 60 to 70 ns, in the middle of the search) ended with cal_err and no
+  lock. en low parks the input buffer and resets the search, and pd_en low resets the divider,
+  so the divided clock stops, with one more edge as the divider enters reset. The monitor on the
+  free-running clock still counted those edges, so the restarted search saw the clock as
+  running at once, and when that history ran out before the first edge of the released divider
+  reached the monitor, it took the gap for a clock that stopped mid-search. The logic bench had
+  missed it because its divider ran on whatever pd_en and en did, and its en pulse lasted four
+  clocks. Fix: the monitor forgets its history while pd_en is low; the bench's divider now
+  follows pd_en and en, and four new cases pull en low for two clocks at different phases of the
+  divider (nine failures over tt, ss and ff on the previous RTL, none after the fix).
+
+## Model bench
+
+- **Replica as a sum of bit weights.** At tt, tap 3, code 31 came 34 ps above R(3, 0) plus the
+  single-bit steps (delay line in place, `signoff sim ... model`, first version of the bench).
+  Cause: a loaded stage hands a slower edge to the next one, so the steps grow with the code.
+  Fix: each edge is fitted as code0 + linear c + square c^2 + odd (c mod 2) over codes 0, 1, 8,
+  31 and 32. The worst miss is 0.4 ps at tt and ff and 1.2 ps at ss.
+- **First edges of the delay line.** A's first rise after the operating point came 60 ps late at
+  tt, and at ss, tap 4 the narrow first pulse that this leaves was lost in DT2, so the edge count
+  was off by one and R(4, 0) read 2393 ps instead of 1143 ps. Fix: the input clock's first high
+  phase lasts a whole period, and the figures come from the third edges.
+- **Fine delays that lead.** At ff, tap 4 and at ss, tap 4, code 31 the rails that feed a fine
+  delay are skewed by more than its own delay, so D rose before C (ff) or fell before C (ss).
+  The first measurement took that for a pairing error and stopped. Fix: a fine delay may lie
+  within half a period either way, and the path's spacings are taken signed.
+- **Model misses the lock at ss.** At ss and 0.8 GHz R(1, 0) lies at T/2 + 2 ps, inside the
+  detector's 5 ps tie zone, and the top bench locks on tap 1, code 0. The model puts the
+  residue at 2.57 ps against a late threshold of 2.50 ps, so its search ends in err and the
+  bench gives no figures. The line run reads R(1, 0) 1.1 ps above the path's steady value (it
+  moved 0.17 ps from the second to the third edge), and the detector's thresholds are known to
+  0.5 ps. From the fourth edges and in 0.25 ps steps it was still 2.37 against 2.11 ps. Cause:
+  the detector's bench drivers gave D and N0 the same 112 ps edges, where quad_core gives 67
+  and 89 ps. Fix: the detector runs from copies of inbuf and dly_fine with their loads in the
+  core. Its thresholds at ss are +3.60 and +5.61 ps, the model locks on tap 1, code 1 and
+  err_deg is 0.265 deg. Open: the top bench locks on tap 1, code 0 (a tie at code 0).
+
+## Drift after calibration
+
+Figures from the drift bench (`signoff sim ... drift`, schematic blocks with pi_quad from its
+C-only extraction).
+
+- **Supply drift past the interpolator's range.** With the code found at one end of 1.62 to
+  1.98 V and held at the other, R moves by -192 / +290 ps at tt and 0.8 GHz and by -325 /
+  +485 ps at 0.5 GHz, which puts the Q interpolator's spacing at +206 / -229 ps and +321 /
+  -431 ps, far past its linear range of about 70 ps. The phase error reaches 15.6 and 21.4 deg.
+  Cause: the delay line's delay moves by 31 to 48 % over the supply range, more than the 20 to
+  25 % that the kit's Liberty gave for a gate. Fix: none in the design (three attempts in the
+  drift bench record); the datasheet states the supply window within which the code holds.
+- **Static error close to the limit on tap 4.** With the code found where it runs, tap 4 gave
+  3.53 deg at tt, 1.98 V, 27 C, 0.8 GHz, 3.60 deg at ff, 0.8 GHz and 3.09 deg at tt, 100 C,
+  0.5 GHz, against 0.1 to 1.8 deg on taps 1 to 3. Cause: on tap 4 the rising-edge spacing
+  N0 - C is 2 to 11 ps while B - A is 31 to 45 ps, which is the complementary-edge skew term
+  of the rails that start A and C (RV2). Open: it belongs to the input buffer and the fine
+  delay, and leaves ff only 0.4 deg for temperature drift (3.99 deg at ff, 0.8 GHz).

@@ -1,0 +1,230 @@
+# vicinal-quad datasheet
+
+vicinal-quad is a SKY130 hard macro that turns one differential clock of 0.5 to 0.8 GHz into
+four clocks at 0, 90, 180 and 270 degrees. It is meant to sit beside each DDR-style
+memory-interface slice or serializer lane, so that one clock is routed to the lane instead of two
+skew-matched quadrature clocks. It runs on the 1.8 V devices from 1.62 to 1.98 V and -20 to
+100 C.
+
+The macro is an open-loop quadrature generator that calibrates itself once. A tunable RC delay
+line is set by a reverse binary search so that a replica of it spans half a period. Voltage-mode
+interpolators then take I and Q as the midpoints of delayed taps. No loop runs after calibration,
+so the outputs carry no loop jitter and the macro draws no calibration power in normal
+operation. The technique is the one of "Power Efficient LO Distribution and I/Q-Phase Generation
+for Wireless Transceiver Systems" (master's thesis, Graz University of Technology), chapters 4
+and 5. The changes we made to it are listed at the end.
+
+Every figure here names the run that made it and says what it comes from: the model, the
+schematic, or the extracted layout. "Transistors" means the whole circuit with the drawn
+interpolator core from its C-only extraction and every other block from its schematic, with
+the calibration logic in d_cosim. Runs named "CI" are the sign-off run of the release commit
+(README, section CI).
+
+## How it works
+
+```
+               P0, N0          A, A'          B, B'          C, C'          D, D'
+clk_p, clk_n -> inbuf --+--> DT1 --+--> DF1 --+--> DT2 --+--> DF2 --+--> pd --> early, late
+                        |          |          |          |          |                |
+                        |          v          v          v          |                v
+                        +-------> pi_quad -> ck0, ck90, ck180, ck270 |            cal_fsm
+                        |                                           |                |
+                        +---------------- N0, P0 -------------------+   tap, cap to DT1 and DT2
+```
+
+The input buffer gives P0 (the clk_p edge) and N0 (the clk_n edge, half a period later). Two
+tunable elements DT1 and DT2 with the same tap and code, and two fine delays DF1 and DF2, make
+A, B = A + Dt, C and D = C + Dt'. The phase detector compares D with N0. The search sets the
+tap and code so that D lands on N0, which means the replica DT1 + DF1 + DT2 + DF2 spans half a
+period. Then
+
+    ck0 = PI(A, B)      ck90 = PI(C, N0)
+    ck90 - ck0 - T/4 = (Dx2 - Dx1)/2 + (N0 - P0 - T/2)/2 + [E(Dt' - r) - E(Dt)] + (tpiQ - tpiI)
+
+where r = D - N0 is the residue of the calibration and E is the interpolator's offset from the
+midpoint as a function of its input spacing. The code itself does not appear. The calibration
+keeps the Q interpolator's input spacing equal to the I interpolator's, so that their
+nonlinearity cancels. ck180 and ck270 are made the same way from the other rails.
+
+The delay element has four RC stages a rail (a 6-bit bank of cap_mim_m3_1 units behind each
+inverter) and a transmission-gate multiplexer that picks the tap after stage 1, 2, 3 or 4. The
+search tests taps 4, 3 and 2 at code 0, going shorter while the replica is late, and then
+clears code bits from the top, restoring a bit whenever the replica reads early.
+
+## Pins
+
+| signal | direction | domain | description |
+|---|---|---|---|
+| clk_p, clk_n | in | avdd | differential input clock, 0.5 to 0.8 GHz, rail to rail |
+| en | in | avdd | enable; low is power-down |
+| cal_clk | in | dvdd | calibration clock, 200 MHz, free-running |
+| rst_n | in | dvdd | reset of the calibration logic, asynchronous assertion; its release starts a calibration |
+| cal_recal | in | dvdd | recalibration request: a rising edge reruns the search without a reset |
+| cal_ovr | in | dvdd | override strobe: a rising edge loads cal_ovr_tap and cal_ovr_code and holds them |
+| cal_ovr_tap[1:0] | in | dvdd | tap index of the override (0 is tap 1, 3 is tap 4) |
+| cal_ovr_code[5:0] | in | dvdd | code of the override |
+| ck0, ck90, ck180, ck270 | out | avdd | quadrature clocks, each for four sky130_fd_sc_hd flip-flop clock pins and 20 fF |
+| cal_done | out | dvdd | the search ended with a valid code |
+| cal_err | out | dvdd | the search failed: clock too fast for the shortest setting or too slow for the longest, silent detector, or the input clock stopped during the search |
+| cal_tap[1:0] | out | dvdd | read-back: index of the tap in use |
+| cal_code[5:0] | out | dvdd | read-back: code in use |
+| avdd, avss | supply | | analog supply, 1.62 to 1.98 V |
+| dvdd, dvss | supply | | supply of the calibration logic and its buffers |
+
+## Operation
+
+**Start-up.** Apply the supplies, start the input clock, raise en and release rst_n with
+cal_clk running. The search takes at most 32 calibration clocks (24.5 to 30.5 in CI at tt, ss and
+ff, 0.5 and 0.8 GHz, transistors) and ends with cal_done. If the input clock is not running yet,
+the search waits for it: a clock monitor (P0 divided by eight) holds each trial until an edge is
+seen. With the clock starting 35 ns after the search (variant 1 below) the lock came 24.5 clocks
+after the first clock edge.
+
+**Normal operation.** After cal_done no loop runs and the logic's search clock is gated off by
+the kit's clock-gate cell. Only the synchronisers of en, cal_recal and cal_ovr and the clock
+monitor stay on the free-running cal_clk.
+
+**Recalibration.** Raise cal_recal for at least two calibration clocks. The search reruns from
+the longest setting and cal_done drops for its duration (27.5 clocks at tt and 0.8 GHz in
+variant 4 below). Recalibrate after a change of input frequency and after a change of supply
+or temperature beyond the drift window below.
+
+**Override and read-back.** For test, set cal_ovr_tap and cal_ovr_code, raise cal_ovr for two
+clocks, and keep the data steady for four clocks after its rising edge. The macro then holds
+that setting, with cal_done and cal_err low, until en goes low, cal_recal or a reset.
+cal_tap and cal_code always show the setting in use, during a search as well.
+
+**Power-down and a stopped clock.** en low parks the input buffer, switches off the keepers and
+the detector, turns one branch of every interpolator off, and holds the search at its start.
+Pull en low whenever the input clock stops. With en high and the clock stopped, the 90 and 270
+degree interpolators see their inputs at opposite levels and draw contention current (2190 uA at
+ff, 1.98 V, 100 C; pwrdn bench in CI, transistors). Because en is synchronised on the free-running
+cal_clk, pulling en low after lock always resets the search, so raising it again recalibrates at
+whatever frequency the clock then has (variant 5 below).
+
+## Electrical characteristics
+
+Input clock 50 % duty with 100 ps edges through 200 ohm and 30 fF; each output loaded with four
+sky130_fd_sc_hd__dfxtp_1 clock pins and 20 fF. Min and max are over tt (1.8 V, 27 C), ss (1.62 V,
+-20 C, res and cap high) and ff (1.98 V, 100 C, res and cap low) at 0.5 and 0.8 GHz.
+
+| parameter | min | typ | max | unit | run, source |
+|---|---|---|---|---|---|
+| input clock frequency | 0.5 | | 0.8 | GHz | |
+| supply avdd, dvdd | 1.62 | 1.8 | 1.98 | V | |
+| temperature | -20 | 27 | 100 | C | |
+| I/Q phase error after calibration | | 0.49 | 3.74 | deg | CI top bench, transistors (max ff, 0.8 GHz) |
+| duty cycle ck0 | 50.16 | 50.49 | 50.49 | % | CI top bench, transistors |
+| duty cycle ck90 | 47.48 | 49.76 | 49.97 | % | CI top bench, transistors (min ff, 0.8 GHz) |
+| I/Q phase-error sigma, tt, 0.8 GHz | | 0.83 | | deg | CI mismatch bench, 30 samples, transistors |
+| lock time | 24.5 | 27.5 | 30.5 | cal_clk cycles | CI top bench, transistors |
+| supply current, tt, 0.8 GHz (load flip-flops excluded) | | 2.72 | | mA | CI top bench, transistors |
+| supply current over corners (0.5 to 0.8 GHz) | 1.68 | | 3.87 | mA | CI top bench, transistors (max ff, 0.8 GHz) |
+| power-down current, ff, 1.98 V, 100 C, clock stopped high or low | | 16.9 | | uA | CI pwrdn bench, transistors |
+| current with en high and the clock stopped, ff | | 2190 | | uA | CI pwrdn bench, transistors |
+| calibration logic power while searching, 200 MHz | | 1.09 (slow corner) | 1.57 (fast corner) | mW | flow report (OpenROAD, routed, OpenSTA default activity), not in the supply current above |
+| phase-noise floor at 100 MHz offset, 0.8 GHz | | -150.8 (tt) | -148.3 (ff) | dBc/Hz | noise bench, estimate from .noise (below) |
+
+The thinnest margins are at ff and 0.8 GHz, where the search stops on tap 4: taps 2 and 4 start
+A and C from the other rail's falling edge, so the complementary-edge skews of the input buffer
+and of DF1 enter the phase error (3.74 deg) and Q's duty cycle (47.48 %).
+
+At ss and 0.8 GHz the macro is at the end of its reach. It locks on tap 1 at code 0, the
+shortest setting, with the replica about 2.5 ps longer than half a period, which the detector
+reads as a tie (lock_valid is met: the residue is 0.07 of half the fine delay). A slower part or
+a faster clock there ends the search with cal_err. The delay-line rules deck gave R(1, 0) = 591
+ps at ss on its replica chain, but the model bench, which runs the line in place, gives 627 ps.
+
+Each tap was also forced at tt with a trimmed code (CI taps bench, transistors): phase error
+0.72, 1.97, 0.54 and 2.07 deg on taps 1 to 4 (tap 4 at 0.6 GHz), duty 48.56 to 50.63 %. At ss and
+0.68 GHz, where the search takes tap 2, the phase error was 0.31 deg (CI top bench).
+
+![phase error and duty cycle over corners](datasheet_corners.png)
+
+## Calibration
+
+One decision takes three calibration clocks: the code settles through the line, and the
+detector's answer passes a two-flop synchroniser. The search makes at most three tap tests and
+six code trials, plus an all-ones test that follows only a first tap test that read early, so a
+search ends within 29 decisions' clocks plus the start-up of the synchronisers.
+
+![search at tt and 0.8 GHz](datasheet_calibration.png)
+
+The plot (CI top bench at tt and 0.8 GHz, transistors) shows each trial's setting and the
+residue D - N0 that the detector saw: tap 4 reads late at code 0 (+96 ps), tap 3 early
+(-43 ps), and the code bits then close on code 5. Code 5 read as a tie at +4.7 ps during its
+trial and code 4 read early at -3.6 ps; after lock the residue at code 5 is about 1 ps (0.05 of
+half the fine delay).
+
+## Drift after calibration
+
+The code is found once, so a later change of temperature or supply moves the replica by dR
+while N0 stays where the input clock puts it. The Q interpolator's spacing then moves from
+Dt' - r to Dt' - r - dR and the phase error picks up E(Dt' - r - dR) - E(Dt). The drift bench
+(transistors, quad_core with the code held; every case is in the drift bench's record) finds the code by the search at
+one end and runs the signal path at the other.
+
+| change after calibration | tt 0.8 / 0.5 GHz | ss 0.8 / 0.5 GHz | ff 0.8 / 0.5 GHz |
+|---|---|---|---|
+| -20 to 100 C or back: phase error (deg) | 1.15 / 3.32 | 2.32 / 3.17 | 3.99 / 3.45 |
+| -20 to 100 C or back: duty Q, farthest from 50 % | 49.61 / 48.17 | 48.81 / 48.94 | 47.34 / 47.91 |
+| 1.62 to 1.98 V or back, 27 C: phase error (deg) | 15.55 / 21.43 | | |
+
+The limits hold through the whole temperature range in either direction at every corner, with
+no margin left at ff and 0.8 GHz (3.99 deg, of which 3.60 deg is the static error of tap 4
+there). Supply is another matter. The line's delay moves by 31 to 48 % over 1.62 to 1.98 V
+(R by -192 / +290 ps at 0.8 GHz), far more than the interpolator's linear range of about 70 ps,
+and the phase error reaches 15.6 deg at 0.8 GHz and 21.4 deg at 0.5 GHz. Measured at tt with the
+code found at 1.8 V and 27 C, the limits hold for a supply change of -0.10 V to +0.05 V at both
+frequencies (at 0.8 GHz alone, -0.18 V to about +0.11 V). Beyond it the phase error reached
+4.37 deg at +0.10 V and 7.82 deg at +0.18 V (0.5 GHz). **Raise cal_recal after a supply change
+of more than -0.10 / +0.05 V**, and after any change of the input frequency. The window is
+lopsided because at lock the Q spacing is already 23 to 66 ps, so a rising supply (shorter line)
+pushes it out of the linear range first. The supply window was measured at tt only.
+
+## Input clock requirements
+
+The input clock's own duty error and the skew between clk_p and clk_n enter the phase error
+through N0 - P0 - T/2 at half weight, whatever the calibration does. In degrees, 1 % of input
+duty error is 1.8 deg at any frequency, and 1 ps of clk_n lateness is 0.5 ps of error, which is
+0.14 deg at 0.8 GHz and 0.09 deg at 0.5 GHz.
+
+INPUT_SECTION
+
+## Mismatch
+
+Thirty fixed-seed mismatch samples at tt and 0.8 GHz (CI mismatch bench, transistors) give a
+phase-error sigma of 0.83 deg, the signal path with the code held at the top bench's lock plus
+the detector's timing offset found by bisection, added per sample. The held code stays within
+0.28 of half the fine delay from N0 in every sample.
+
+## Phase noise
+
+ngspice has no periodic noise analysis, so the floor is an estimate from `.noise` of each stage
+of the Q path at its trip point (the phase-noise bench's record has the method). We give two estimates. The first
+integrates each stage's output noise over the whole band and counts a gain that a passing edge
+never has: -138.1, -133.0 and -143.1 dBc/Hz at tt, ss and ff. The second integrates the noise
+current of the devices that drive each node over the node's transition only: -150.8, -155.9 and
+-148.3 dBc/Hz (runs build/runs/pn2_*, schematic noise copies, slews from the running circuit with
+the extracted core). The sign-off row reads the second. The stretch goal of -150 dBc/Hz is met
+at tt and ss and missed at ff by 1.7 dB.
+
+## Layout
+
+The four interpolators and their output inverters (pi_quad) are drawn in Magic by one script,
+89.8 x 20.1 um (1805 um2): a dummy, ck0, ck90, ck270, ck180 and a dummy in one row, so that I and
+Q share a centroid, with the two branches of each interpolator interleaved finger by finger.
+DRC (KLayout and Magic) is clean and LVS matches. The rest of the macro is not drawn yet.
+
+![pi_quad layout](pi_quad_layout.png)
+
+## Changes from the published technique
+
+| change | reason |
+|---|---|
+| 0.5 to 0.8 GHz instead of 2 GHz | 1.8 V inverters interpolate with one fixed edge rate only where the input spacing stays within the edge; the range is set by what they can interpolate without driving against each other |
+| 1.8 V devices in SKY130 instead of 28 nm core devices | the kit and the supply of the target SoC |
+| capacitor banks of cap_mim_m3_1 | a switched MIM bank gives a capacitance that does not depend on the node's voltage, and the unit's spread is a known corner (1.98 to 3.46 fF) |
+| disable switches in the interpolators | with the clock stopped and en low no branch drives against another, so power-down draws 16.9 uA at ff |
+| a fourth stage and tap | the MIM spread makes a tap's span 3.3 times wider at ss than at ff, so three taps cannot reach from 0.5 GHz at ff to 0.8 GHz at ss without the first trial passing a whole period |
+| a clock monitor, recalibration, override and read-back | the search must not start on a missing clock, and a tester must be able to set and read the code |
