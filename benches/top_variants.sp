@@ -33,7 +33,7 @@
 .param t_en_off={variant == 2 ? 1n : variant == 3 ? 60n : variant == 5 ? t_clk_off + 5n : 1}
 .param t_en_on={variant == 2 ? 40n : variant == 3 ? 70n : variant == 5 ? t_clk_off + 25n : 2}
 .param t_recal={variant == 4 ? 175n : 1}
-.param t_event={variant == 1 ? t_clk_on : variant == 4 ? t_recal : t_en_on}
+.param t_event={variant == 1 ? t_clk_on : variant == 4 ? t_recal : variant >= 6 ? t_release : t_en_on}
 .param t_stop={t_event + t_search + 10*(variant == 5 ? period_back : period) + 1n}
 .csparam t_stop={t_stop}
 .csparam t_event={t_event}

@@ -28,11 +28,11 @@ calibrated when D = N0, that is when the replica DT1 + DF1 + DT2 + DF2 spans hal
 
 Every figure below comes from transistors with the calibration logic in d_cosim: the drawn
 interpolator core pi_quad from its C-only extraction, and every other block from its schematic
-(xschem leaves and SPICE parents, junction areas given, estimated wire loads between blocks).
-The phase-error and duty rows are therefore the specification's rows on extracted transistors
-for the drawn core. The figures come from one run of `.ci/run` in a clean clone of commit 72748f1, whose circuit,
-benches and configurations are this tree's (section CI). `signoff sim` runs of the same netlist
-made before it gave the same figures.
+(xschem leaves and SPICE parents, junction areas given, estimated wire loads between blocks),
+unless the row says it comes from the model. The phase-error and duty rows are therefore the
+specification's rows on extracted transistors for the drawn core. The figures come from one run
+of `.ci/run` in a clean clone of commit f105e7a, whose circuit, logic, benches and
+configurations are this tree's (section CI).
 
 | row | limit | tt 0.5 / 0.8 GHz | ss 0.5 / 0.8 GHz | ff 0.5 / 0.8 GHz | worst | status |
 |---|---|---|---|---|---|---|
@@ -47,10 +47,14 @@ made before it gave the same figures.
 | ipd (ff, 1.98 V, 100 C, clock stopped high and low) | <= 20 uA | | | 16.9 | 16.9 | met |
 | sigma (tt, 0.8 GHz, 30 samples) | <= 1.5 deg | - / 0.83 | | | 0.83 | met |
 | sigma_stretch | <= 1.0 deg (stretch) | - / 0.83 | | | 0.83 | met (stretch) |
-| phase_noise (estimate from .noise, 0.8 GHz) | <= -150 dBc/Hz (stretch) | - / -138.1 | - / -133.0 | - / -143.1 | -133.0 (ss) | missed (stretch, gates nothing) |
-| model_agreement | <= 1 deg | | | | | pending: no model yet |
-| logic_bench, logic_reset | 0, 0 | | | | 0, 0 | met |
-| flow_violations, flow_setup, flow_hold | 0, >= 0, >= 0 | | | | | pending: no flow yet |
+| phase_noise (estimate from .noise, transition estimate, 0.8 GHz) | <= -150 dBc/Hz (stretch) | - / -150.8 | - / -155.9 | - / -148.3 | -148.3 (ff) | missed at ff (stretch, gates nothing) |
+| model_agreement (model against the transistor path at the model's code, 0.8 GHz) | <= 1 deg | - / 0.61 | - / 0.26 | - / 0.02 | 0.61 (tt) | met |
+| logic_bench, logic_reset (Icarus around the model, tt, ss and ff parameters) | 0, 0 | | | | 0, 0 | met |
+| flow_violations, flow_setup, flow_hold (ORFS, sky130hd, 200 MHz, 5 % derate) | 0, >= 0, >= 0 | | | | 0, 0.023 ns (slow), 0.098 ns (fast) | met |
+
+The phase-noise row reads the second of two estimates (the noise current of the devices that
+drive each node, integrated over the node's transition only); the first, integrated over the
+whole band, gives -138.1 / -133.0 / -143.1 dBc/Hz at tt / ss / ff. The datasheet explains both.
 
 Rows of the project's own configurations, at the specification's limits or at the
 architecture's delay-line rules:
@@ -60,7 +64,11 @@ architecture's delay-line rules:
 | function_ss_tap2, phase_error_ss_tap2 (ss, 0.68 GHz, where the search takes tap 2) | 1; <= 4 deg | 1; 0.31 deg (tap 2, code 2; duty 50.01 / 49.76 %) | met |
 | taps_* (tt, each tap forced and trimmed; tap 4 at 0.6 GHz) | <= 4 deg; 47 to 53 % | phase error 0.72, 1.97, 0.54, 2.07 deg on taps 1 to 4; duty 48.56 to 50.63 % | met |
 | held_residue (30 samples, tap 3, code 5 held) | <= 1 | 0.014 to 0.277 | met |
-| crossings: reach_short, reach_long, no_alias, span, overlap, polarity, power_tap | section 3 rules | R(1, 0) 591 ps at ss; R(4, 63) 1064 ps at ff_cold; R(3, 0) 555 ps at tt | met |
+| model_fine_mismatch (Dt' - Dt at the model's code, tt, ss, ff) | -8 to +8 ps | -4.50, -5.64, -5.27 ps | met |
+| drift_temp_phase_error, drift_temp_duty_i/q (code found at -20 C and held at 100 C and back, tt, ss, ff, 0.5 and 0.8 GHz) | <= 4 deg; 47 to 53 % | 3.99 deg at ff, 0.8 GHz (worst); duty 47.34 to 50.76 % | met |
+| drift_supply_phase_error (code found at 1.62 V and held at 1.98 V and back, tt, 27 C) | <= 4 deg | 15.55 / 21.43 deg at 0.8 / 0.5 GHz | pending (see `signoff/pending`) |
+| drift_supply_duty_i/q | 47 to 53 % | 50.07 to 50.68 % | met |
+| crossings: reach_short, reach_long, no_alias, span, overlap, polarity, power_tap | section 3 rules | R(1, 0) 591 ps at ss; R(4, 63) 1064 ps at ff_cold; R(3, 0) 555 ps at tt | met on the rules deck; see reach_in_place in `signoff/pending` |
 | crossings: step | <= 1 of Dt/2 | 1.06 at ff_rc_high; 0.60 to 0.92 elsewhere | pending (see `signoff/pending`) |
 | pi_quad: phase_error (interp bench, extracted core alone, tt, ss, ff at 0.5 and 0.8 GHz) | <= 4 deg | 0.0017 at most; DRC clean, LVS match | met (SIGNOFF PASS) |
 
@@ -70,10 +78,18 @@ other rail's falling edge, so the complementary-edge skews of the input buffer a
 phase error there (RV2): 3.74 deg and 47.48 % on Q at ff and 0.8 GHz are the thinnest margins of
 the macro.
 
-The planted circuit fault (the 90 degree interpolator's enable tied high, in the schematic and
-the drawn core alike) raises the power-down current past its limit and is caught by the ipd row.
-The planted layout fault (ck90's input lines crossed in the drawn row) is caught by LVS in the
-pi_quad configuration.
+The planted faults, each a patch that signoff applies to a copy: the 90 degree interpolator's
+enable tied high (schematic and drawn core) raises the power-down current past its limit and is
+caught by the ipd row; DF2 without its dummy loads moves the model's Dt' - Dt from -4.5 to
+-25.7 ps (tt) and is caught by model_fine_mismatch; the logic's en synchroniser clocked by the
+gated clock fails 18 cases of the logic bench; ck90's input lines crossed in the drawn row are
+caught by LVS in the pi_quad configuration.
+
+At ss and 0.8 GHz the search ends on the shortest setting, tap 1 at code 0, with the replica
+about 2.4 ps past half a period, inside the detector's tie zone: the macro has no reach margin
+left there (reach_in_place in `signoff/pending`, and the datasheet). Drift of temperature after
+calibration stays within the limits at every corner; drift of supply does not, and the datasheet
+gives the window (-0.10 to +0.05 V at tt) beyond which cal_recal must be raised.
 
 ![outputs after lock](doc/top_tt_0p5ghz.png)
 
@@ -87,10 +103,13 @@ The interpolator core is 89.8 x 20.1 um: a dummy, ck0, ck90, ck270, ck180 and a 
 the two branches of each interpolator interleaved finger by finger (layout record in
 `doc/layout_pi_quad.md`).
 
-CPU time, one thread, from the `signoff sim` runs of this netlist: a top run 1100 to 1300 s (1128 s on average over six
-runs sharing the machine), which misses the 600 s planned; the taps bench 1023 s for its four
-taps; a mismatch sample about 146 s (two samples in 292 s); the delay-line rules deck 110 to 150 s a corner; the pi_quad
-interp bench about 20 s a run. The full CI run on this netlist is timed below.
+CPU time, one thread, from the `signoff sim` runs of this netlist: a top run 1100 to 1300 s,
+which misses the 600 s planned; the taps bench 1023 s for its four taps; a mismatch sample about
+146 s; the model bench about 730 s a corner (its block runs 660 s); the drift bench 500 to 1750 s
+a run (tt at 0.5 GHz the longest, with both its temperature and supply sessions); the noise bench
+about 300 s a corner; the flow about 8 CPU minutes; a top-bench variant about 20 CPU minutes; the
+delay-line rules deck 110 to 150 s a corner; the pi_quad interp bench about 20 s a run. The full
+CI run is timed below.
 
 ## Tools and commands
 
@@ -172,7 +191,7 @@ benches where named.
 | schematic | inbuf, keeper, dly_stage, tap_mux, dly_fine, pi, saff (xschem, `xschem/`) | simulated at tt, ss, ff and the crossings |
 | schematic | dly_tune, pi_quad, pd, quad_core, vicinal_quad (SPICE, `spice/`) | simulated at tt, ss, ff |
 | RTL | cal_fsm and cal_search (`rtl/`), four taps, recalibration, override, read-back, clock gate | simulated in Icarus around the model and in ngspice through d_cosim |
-| model | real-number model of phase error and duty cycle (`model/vq_model.sv`), parameters from block runs | built; agrees with the transistors at tt and ff, not at ss (pending) |
+| model | real-number model of phase error and duty cycle (`model/vq_model.sv`), parameters from block runs | built; agrees with the transistor path within 0.61 deg at tt, ss and ff (0.8 GHz) |
 | layout | pi_quad (`layout/pi_quad.tcl`, Magic) | drawn, 89.8 x 20.1 um |
 | extraction | pi_quad, C only | simulated in every bench of the whole circuit |
 | DRC | pi_quad (KLayout deck and Magic rules) | clean |
@@ -198,13 +217,17 @@ benches where named.
 ## CI
 
 `.ci/run` in a clean clone runs `make test`: the build, the pytest tests, then `signoff run` on
-`signoff/crossings.toml`, `signoff/pi_quad.toml` and `signoff/vicinal_quad.toml` in turn. One
-run on this machine (8 cores, commit 72748f1, empty HOME, no ../shared beside the clone, so the
-lock check was not applicable there) took 2901 s of wall time (48 minutes, against the 30 minutes
-aimed at) and exited 0: 35 pytest tests passed, crossings ended SIGNOFF OPEN (the step row at
-ff_rc_high, listed), pi_quad SIGNOFF PASS, vicinal_quad SIGNOFF OPEN (the model and flow rows,
-listed). Its spec stage took 2555 s. The long pole is the top bench: eight runs of about
-1130 to 1250 CPU s each, of which the one at ss and 0.68 GHz started last. The CPU times recorded above add up to about 17,500 s
-(eight top runs, 30 mismatch samples, the taps, noise, pwrdn and rules runs), so a 2-core
-machine would need about 146 minutes, beyond CI's 120 minutes: the top bench must get shorter
-before the project can move to such a machine (an estimate, not a run).
+`signoff/crossings.toml`, `signoff/pi_quad.toml` and `signoff/vicinal_quad.toml` side by side,
+each with its own log, printed in turn at the end. One run on this machine (8 cores, commit
+f105e7a, empty HOME, nothing beside the clone, so the lock check was not applicable there) took
+5669 s of wall time (94 minutes, against the 30 minutes aimed at) and 445 CPU minutes, and
+exited 0: 148 pytest tests passed, crossings ended SIGNOFF OPEN (the step row at ff_rc_high,
+listed), pi_quad SIGNOFF PASS, vicinal_quad SIGNOFF OPEN (drift_supply_phase_error, listed;
+its three planted faults caught, 1453 s). The long poles are the eight top runs (about 1100 to
+1300 CPU s each), the drift runs (the one at tt and 0.5 GHz about 1750 s, started late) and the
+planted model fault, which reruns the model bench at three corners after the rows. On a 2-core
+machine the 445 CPU minutes alone would take about 223 minutes, beyond CI's 120 minutes: CI must
+get shorter (the top bench first, then the drift and model benches) before the project can move
+to such a machine. The commit after f105e7a changes documents, the datasheet's plots, the
+project's own keys of `signoff/pending` and, in the variants bench (no row reads it), the event
+of variants 6 and 7; it was not rerun through the whole CI.

@@ -77,16 +77,16 @@ clears code bits from the top, restoring a bit whenever the replica reads early.
 cal_clk running. The search takes at most 32 calibration clocks (24.5 to 30.5 in CI at tt, ss and
 ff, 0.5 and 0.8 GHz, transistors) and ends with cal_done. If the input clock is not running yet,
 the search waits for it: a clock monitor (P0 divided by eight) holds each trial until an edge is
-seen. With the clock starting 35 ns after the search (variant 1 below) the lock came 24.5 clocks
-after the first clock edge.
+seen. With the clock starting 40 ns after reset release, during the first tap test, the lock
+came 24.5 clocks after the first clock edge (top-bench variant 1, below).
 
 **Normal operation.** After cal_done no loop runs and the logic's search clock is gated off by
 the kit's clock-gate cell. Only the synchronisers of en, cal_recal and cal_ovr and the clock
 monitor stay on the free-running cal_clk.
 
 **Recalibration.** Raise cal_recal for at least two calibration clocks. The search reruns from
-the longest setting and cal_done drops for its duration (27.5 clocks at tt and 0.8 GHz in
-variant 4 below). Recalibrate after a change of input frequency and after a change of supply
+the longest setting and cal_done drops for its duration (28.5 clocks from the request to
+cal_done at tt and 0.8 GHz, variant 4 below). Recalibrate after a change of input frequency and after a change of supply
 or temperature beyond the drift window below.
 
 **Override and read-back.** For test, set cal_ovr_tap and cal_ovr_code, raise cal_ovr for two
@@ -141,6 +141,9 @@ Each tap was also forced at tt with a trimmed code (CI taps bench, transistors):
 
 ![phase error and duty cycle over corners](datasheet_corners.png)
 
+The datasheet's plots are made by `tools/plot_datasheet.py` (`make datasheet-plots`) from the
+figures and waveforms of the CI run of commit f105e7a.
+
 ## Calibration
 
 One decision takes three calibration clocks: the code settles through the line, and the
@@ -150,11 +153,32 @@ search ends within 29 decisions' clocks plus the start-up of the synchronisers.
 
 ![search at tt and 0.8 GHz](datasheet_calibration.png)
 
+![interpolator transfer](datasheet_interp.png)
+
+The interpolator's offset from the midpoint grows with the input spacing (model bench's pi_quad
+run at tt in CI, extracted core): under 0.2 ps up to 50 ps of spacing, 4 ps at 100 ps, 13 to
+15 ps at 150 ps. The calibrated spacings lie between 0 and about 70 ps, where I and Q stay
+close; drift of supply pushes Q past that range.
+
 The plot (CI top bench at tt and 0.8 GHz, transistors) shows each trial's setting and the
 residue D - N0 that the detector saw: tap 4 reads late at code 0 (+96 ps), tap 3 early
 (-43 ps), and the code bits then close on code 5. Code 5 read as a tie at +4.7 ps during its
 trial and code 4 read early at -3.6 ps; after lock the residue at code 5 is about 1 ps (0.05 of
 half the fine delay).
+
+## Start-up and control sequences on transistors
+
+Each sequence ran once as a variant of the top bench at tt and 0.8 GHz (transistors with the
+logic in d_cosim; the variant record has the method). All ended locked with the top bench's
+code for the clock then running.
+
+| variant | relock, cal_clk cycles from the event | tap, code | phase error (deg) |
+|---|---|---|---|
+| input clock starting 40 ns after reset release | 24.5 from the first clock edge | 3, 5 | 0.55 |
+| rst_n released while en is low | 27.5 from en rising | 3, 5 | 0.55 |
+| en pulsed low for 10 ns mid-search | 27.5 from en rising | 3, 5 | 0.51 |
+| cal_recal after lock | 28.5 from the request | 3, 5 | 0.51 |
+| clock stopped after lock, en low, clock back at 0.5 GHz, en high | 24.5 from en rising | 4, 18 | 1.90 (0.5 GHz) |
 
 ## Drift after calibration
 
@@ -189,7 +213,24 @@ through N0 - P0 - T/2 at half weight, whatever the calibration does. In degrees,
 duty error is 1.8 deg at any frequency, and 1 ps of clk_n lateness is 0.5 ps of error, which is
 0.14 deg at 0.8 GHz and 0.09 deg at 0.5 GHz.
 
-INPUT_SECTION
+| input clock at tt, 0.8 GHz | model: phase error (deg) | transistors: phase error (deg) | transistors: duty I / Q (%) |
+|---|---|---|---|
+| 50 % duty, no skew (reference) | -0.07 | +0.55 | 50.49 / 49.77 |
+| 51 % duty on both pins | +1.72 | +2.38 | 51.55 / 49.65 |
+| clk_n 10 ps late | +1.31 | +1.17 | 50.62 / 49.81 |
+
+The model's figures come from the model's parameters of tt (model bench, CI run) with the input
+buffer's N0 edges moved by 12.5 ps (1 % of the period) and 10 ps, with cal_fsm's search run again
+against the model; the search moved from code 5 to 6 in both. The transistor figures are
+top-bench variants 6 and 7 (whole circuit with the logic, calibration included, code 6 in both),
+against variant 1's 0.55 deg for the clean clock. Duty error agrees with the model (+1.83 deg
+against +1.79 deg for 1 %); the transistors moved by only +0.62 deg for 10 ps of skew against the
+model's +1.38 deg, which we have not explained yet, so the datasheet keeps the model's figure as
+the bound. At ff and 0.8 GHz the macro itself uses 3.74 deg of
+the 4 deg limit, so the limits hold there only for an input duty within about 0.14 % of 50 % and
+clk_n within about 1.8 ps of clk_p's complement at the pins (0.26 deg at 1.8 deg per % and
+0.14 deg per ps). At tt, with 0.49 deg used, the allowance is about 1.9 % or 24 ps. A lane's
+clock distribution must deliver that, or its error adds to the figures above.
 
 ## Mismatch
 

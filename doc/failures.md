@@ -283,6 +283,11 @@ come from schematic simulations in ngspice (block benches under `benches/blocks/
   clocks. Fix: the monitor forgets its history while pd_en is low; the bench's divider now
   follows pd_en and en, and four new cases pull en low for two clocks at different phases of the
   divider (nine failures over tt, ss and ff on the previous RTL, none after the fix).
+- **Two top-bench variants that would have run for seconds of circuit time.** Variants 6 and 7
+  (input duty cycle, clk_n skew) took the default of en's rise, 2 s, as their event, and the
+  deck's stop time follows the event, so their transients were set to run to 2 s. They were
+  stopped after 63 CPU minutes (the others took about 20). Fix: their event is the release of
+  reset.
 
 ## Model bench
 
@@ -309,6 +314,16 @@ come from schematic simulations in ngspice (block benches under `benches/blocks/
   and 89 ps. Fix: the detector runs from copies of inbuf and dly_fine with their loads in the
   core. Its thresholds at ss are +3.60 and +5.61 ps, the model locks on tap 1, code 1 and
   err_deg is 0.265 deg. Open: the top bench locks on tap 1, code 0 (a tie at code 0).
+- **No reach margin at ss and 0.8 GHz in place.** The delay-line rules deck gives R(1, 0) = 591
+  ps at ss on its replica chain, 34 ps under half a period at 0.8 GHz, but the model bench, which
+  runs the line inside quad_core with its real loads, gives 627 ps, 2.4 ps past half a period.
+  The top bench at ss and 0.8 GHz locks on tap 1, code 0 only because the detector reads that
+  residue as a tie (lock_valid is met, 0.07 of half the fine delay). Cause: the rules deck loads
+  the chain with estimates (3 fF for the detector, 30 fF for the flip-flops) that are lighter
+  than quad_core's interpolator inputs, dummy loads and wires. Open: the reach rule of the
+  crossings configuration is optimistic by about 36 ps at ss; a part slower than ss, or a clock
+  faster than 0.8 GHz there, ends the search with cal_err. The datasheet says so. Making the line
+  shorter at ss moves every tap and rule, and was not tried in this landing.
 
 ## Drift after calibration
 
