@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from vq import measure  # noqa: E402
 from vq import decks  # noqa: E402
-from vq.decks import CODE_BITS, includes, logged, search_lines, set_code_lines  # noqa: E402
+from vq.decks import CODE_BITS, includes, logged, residue_lines, search_lines  # noqa: E402
+from vq.decks import set_code_lines  # noqa: E402
 from vq.decks import snapshot_parents  # noqa: E402
 
 COLD, HOT = -20.0, 100.0
@@ -116,19 +117,7 @@ def lock_lines(point):
             tap_lines("tap_sel"),
             "reset",
             after,
-            "tran 2p $&t_search 0 10p",
-            "let t_n0 = 0",
-            "let t_d = 0",
-            "meas tran t_n0 when v(xcore.n0)=$&half rise=1 from=$&t_probe",
-            "let t_from = t_n0 - t_window",
-            "meas tran t_d when v(xcore.d)=$&half rise=1 from=$&t_from",
-            "if t_n0 le t_probe",
-            "  echo \"trial_failed = 1\"",
-            "end",
-            "if t_d le t_from",
-            "  echo \"trial_failed = 1\"",
-            "end",
-            "let residue = t_d - t_n0",
+            *residue_lines(),
             f"echo \"tap test {tap} residue $&residue\"",
             "if residue ge 0",
             f"  let tap_sel = {tap - 1}",

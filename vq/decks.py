@@ -73,6 +73,26 @@ def set_code_lines(vector):
     return "\n".join(lines)
 
 
+def residue_lines():
+    """One trial's transient and its residue D - N0 on the last N0 edge. A failed measure keeps
+    its old value, so both edge times are cleared first."""
+    return [
+        "tran 2p $&t_search 0 10p",
+        "let t_n0 = 0",
+        "let t_d = 0",
+        "meas tran t_n0 when v(xcore.n0)=$&half rise=1 from=$&t_probe",
+        "let t_from = t_n0 - t_window",
+        "meas tran t_d when v(xcore.d)=$&half rise=1 from=$&t_from",
+        "if t_n0 le t_probe",
+        "  echo \"trial_failed = 1\"",
+        "end",
+        "if t_d le t_from",
+        "  echo \"trial_failed = 1\"",
+        "end",
+        "let residue = t_d - t_n0",
+    ]
+
+
 def search_lines(tap, conditions=""):
     """Binary search: clear bits from the top, keep a bit set while D reads early (D before N0).
     A failed measure keeps its old value, so both edge times are cleared before each trial.
@@ -88,19 +108,7 @@ def search_lines(tap, conditions=""):
         if conditions:
             lines.append(conditions)
         lines += [
-            "tran 2p $&t_search 0 10p",
-            "let t_n0 = 0",
-            "let t_d = 0",
-            "meas tran t_n0 when v(xcore.n0)=$&half rise=1 from=$&t_probe",
-            "let t_from = t_n0 - t_window",
-            "meas tran t_d when v(xcore.d)=$&half rise=1 from=$&t_from",
-            "if t_n0 le t_probe",
-            "  echo \"trial_failed = 1\"",
-            "end",
-            "if t_d le t_from",
-            "  echo \"trial_failed = 1\"",
-            "end",
-            "let residue = t_d - t_n0",
+            *residue_lines(),
             f"echo \"trial tap {tap} code $&trial residue $&residue\"",
             "if abs(residue) lt abs(best_residue)",
             "  let best_residue = residue",
