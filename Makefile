@@ -94,6 +94,11 @@ $(addprefix variant-,$(VARIANTS)): variant-%: all
 	signoff sim signoff/vicinal_quad.toml variants --corner tt --at fclk=800e6 --at variant=$* -j 1 \
 	  --out build/runs/variant_$*
 
+# CPU seconds of each bench of the last signoff run of every configuration
+.PHONY: ci-times
+ci-times:
+	$(PYTHON) tools/ci_times.py $(wildcard build/signoff/*)
+
 # datasheet plots from a sign-off run of vicinal_quad (RUN=build/signoff/vicinal_quad)
 RUN ?= build/signoff/vicinal_quad
 .PHONY: datasheet-plots

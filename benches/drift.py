@@ -10,6 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from vq import cpu as cpu_time  # noqa: E402
 from vq import measure  # noqa: E402
 from vq import decks  # noqa: E402
 from vq.decks import CODE_BITS, includes, logged, residue_lines, search_lines  # noqa: E402
@@ -20,8 +21,11 @@ COLD, HOT = -20.0, 100.0
 LOW, HIGH = 1.62, 1.98
 NOMINAL_TEMP = 27.0
 
-SEARCH_PERIODS = 6
-PATH_PERIODS = 10
+# A trial reads the first N0 edge after PROBE_PERIODS, once the line has reached its periodic
+# state, and D's first rise from half a period before it, so it stops one period after the
+# probe. A path settles for SETTLE_PERIODS and is measured over the rest.
+PROBE_PERIODS = 3.5
+PATH_PERIODS = 6
 SETTLE_PERIODS = 4
 
 WINDOW_SUPPLY_STEPS = (-0.18, -0.1, -0.05, 0.05, 0.1, 0.18)
@@ -139,13 +143,13 @@ def lock_lines(point):
     return "\n".join(lines)
 
 
-def path_lines(case, lock, point):
-    """The path at point with lock's tap and code held, written to path_CASE.txt."""
+def path_lines(case, lock, point, tap, code):
+    """The path at point with the tap and code found at lock held, written to path_CASE.txt."""
     before, after = point.lines()
     return "\n".join([
         f"* path {case}: {lock.name} code at {point.name}",
-        set_code_lines(f"code_{lock.name}"),
-        tap_lines(f"tap_{lock.name}"),
+        *[f"alterparam t{k} = {int(k == tap)}" for k in (4, 3, 2, 1)],
+        *[f"alterparam c{k} = {(code >> k) & 1}" for k in range(CODE_BITS)],
         before,
         "reset",
         after,
@@ -154,27 +158,20 @@ def path_lines(case, lock, point):
     ])
 
 
-def session_deck(title, fclk, locks, paths):
-    """One ngspice session: a search at each lock point, the path at each lock point with its
-    own code (case at_NAME), then each further path (case, lock, point)."""
-    supply = locks[0].supply
+def sources(fclk, supply):
+    """Parameters, supplies, tap and code levels and the input clock, shared by both decks."""
     code_params = " ".join(f"c{k}=1" for k in range(CODE_BITS - 1, -1, -1))
     caps = "\n".join(f"vcap{k} cap{k} 0 {{c{k}*supply}}" for k in range(CODE_BITS - 1, -1, -1))
     taps = "\n".join(f"vtap{k} tap{k} 0 {{t{k}*supply}}" for k in (4, 3, 2, 1))
-    state = "\n".join(f"let tap_{lock.name} = 0\nlet code_{lock.name} = 0" for lock in locks)
-    paths = [(f"at_{lock.name}", lock, lock) for lock in locks] + paths
-    body = "\n\n".join([lock_lines(lock) for lock in locks]
-                       + [path_lines(case, lock, point) for case, lock, point in paths])
-    return f"""* drift bench: {title}
-{includes()}
-.param period={{1/{fclk}}} edge=100p supply={supply}
+    return f""".param period={{1/{fclk}}} edge=100p supply={supply}
 .param t4=1 t3=0 t2=0 t1=0
 .param {code_params}
-.param t_search={{{SEARCH_PERIODS}*period}}
+.param t_probe={{{PROBE_PERIODS}*period}}
+.param t_search={{t_probe+period}}
 .param t_path={{{PATH_PERIODS}*period}}
 .csparam t_search={{t_search}}
 .csparam t_path={{t_path}}
-.csparam t_probe={{t_search-2.5*period}}
+.csparam t_probe={{t_probe}}
 .csparam t_window={{period/2}}
 
 * sources
@@ -190,7 +187,51 @@ vclkn clk_n_src 0 pwl(0 {{supply}} {{edge}} 0 {{period/2}} 0 {{period/2+edge}} {
 rclkp clk_p_src clk_p 200
 rclkn clk_n_src clk_n 200
 cclkp clk_p 0 30f
-cclkn clk_n 0 30f
+cclkn clk_n 0 30f"""
+
+
+def search_deck(title, fclk, locks, line):
+    """One ngspice session: cal_fsm's search at each lock point, on the delay line with the
+    loads that it sees in quad_core (line, the text of quad_line)."""
+    state = "\n".join(f"let tap_{lock.name} = 0\nlet code_{lock.name} = 0" for lock in locks)
+    body = "\n\n".join(lock_lines(lock) for lock in locks)
+    return f"""* drift bench: {title}, searches
+{includes()}
+{sources(fclk, locks[0].supply)}
+
+* DUT
+{line}
+xcore clk_p clk_n en pd_en tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
++ ck0 ck90 ck180 ck270 avdd 0 dvdd 0 quad_line
+
+* loads: four flip-flop clock pins as one instance (m = 4) and 20 fF per output
+{decks.LOADS}
+.save v(xcore.d) v(xcore.n0)
+
+* control
+* Vectors that the searches change are made here, before the first transient, so that they live
+* in the constant plot: one first made after a transient is lost with that transient's plot.
+.control
+set num_threads=1
+let trial = 0
+let code = {2 ** CODE_BITS - 1}
+let best_code = code
+let best_residue = 1
+let tap_sel = 4
+{state}
+
+{body}
+.endc
+.end
+"""
+
+
+def path_deck(title, fclk, supply, paths):
+    """One ngspice session: the whole quad_core along each path (case, lock, point, tap, code)."""
+    body = "\n\n".join(path_lines(*path) for path in paths)
+    return f"""* drift bench: {title}, paths
+{includes()}
+{sources(fclk, supply)}
 
 * DUT
 xcore clk_p clk_n en pd_en tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
@@ -201,18 +242,10 @@ xcore clk_p clk_n en pd_en tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
 .save v(ck0) v(ck90) v(xcore.a) v(xcore.b) v(xcore.c) v(xcore.d) v(xcore.n0)
 
 * control
-* Vectors that the searches change are made here, before the first transient, so that they live
-* in the constant plot: one first made after a transient is lost with that transient's plot.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let trial = 0
-let code = {2 ** CODE_BITS - 1}
-let best_code = code
-let best_residue = 1
-let tap_sel = 4
-{state}
 
 {body}
 .endc
@@ -245,26 +278,34 @@ def lock_of(log, lock):
     return tap, code, residue
 
 
-def session(name, title, fclk, locks, paths, work):
-    """Run a session and return the figures of each path case."""
-    folder, log, cpu = run_session(name, session_deck(title, fclk, locks, paths), work)
+def session(title, fclk, locks, paths, work):
+    """Search at every lock point, then run the path of each case with the code held. Returns
+    the figures of each case and the CPU seconds of both sessions."""
+    cpu = {}
+    _, log, cpu["search"] = run_session("search", search_deck(title, fclk, locks, decks.line(work)),
+                                        work)
     trials = re.findall(r"(?m)^trial tap \d code ", log)
     if len(trials) != CODE_BITS * len(locks) or re.search(r"(?m)^trial_failed = 1", log):
-        raise RuntimeError(f"{name}: the search did not measure every trial")
+        raise RuntimeError("search: the search did not measure every trial")
     found = {lock.name: lock_of(log, lock) for lock in locks}
+
     paths = [(f"at_{lock.name}", lock, lock) for lock in locks] + paths
+    held = [(case, lock, point, *found[lock.name][:2]) for case, lock, point in paths]
+    folder, _, cpu["path"] = run_session("path", path_deck(title, fclk, locks[0].supply, held),
+                                         work)
     results = {}
     for case, lock, point in paths:
         tap, code, lock_residue = found[lock.name]
         figures = path_drift(folder / f"path_{case}.txt", fclk, point.supply)
         figures.update(lock_tap=tap, lock_code=code, lock_residue_ps=lock_residue * 1e12)
         results[case] = figures
+
     # the held code must be calibrated where it was found, as in the taps bench
     for lock in locks:
         ratio = results[f"at_{lock.name}"]["residue_ratio"]
         if abs(ratio) >= 1:
-            raise RuntimeError(f"{name}: residue {ratio:.2f} of half B - A at {lock.name}, "
-                               f"where the code was found")
+            raise RuntimeError(f"residue {ratio:.2f} of half B - A at {lock.name}, where the "
+                               f"code was found")
     for case, lock, point in paths:
         results[case]["drift_ps"] = results[case]["residue_ps"] - results[f"at_{lock.name}"]["residue_ps"]
     return results, cpu
@@ -272,18 +313,16 @@ def session(name, title, fclk, locks, paths, work):
 
 def drift_cases(process, supply, temp, fclk, work):
     """The temperature cases at the corner's supply, and at tt the supply cases at its
-    temperature. Returns (figures by case, CPU seconds by session)."""
+    temperature, all searches in one session and all paths in another. Returns (figures by
+    case, CPU seconds by session)."""
     cold, hot = Point("cold", supply, COLD), Point("hot", supply, HOT)
-    results, cpu = {}, {}
-    cases, cpu["temp"] = session("temp", "temperature with the code held", fclk, [cold, hot],
-                                 [("temp_up", cold, hot), ("temp_down", hot, cold)], work)
-    results.update(cases)
+    locks = [cold, hot]
+    paths = [("temp_up", cold, hot), ("temp_down", hot, cold)]
     if process == "tt":
         low, high = Point("low", LOW, temp), Point("high", HIGH, temp)
-        cases, cpu["supply"] = session("supply", "supply with the code held", fclk, [low, high],
-                                       [("supply_up", low, high), ("supply_down", high, low)], work)
-        results.update(cases)
-    return results, cpu
+        locks += [low, high]
+        paths += [("supply_up", low, high), ("supply_down", high, low)]
+    return session("code held over temperature and supply", fclk, locks, paths, work)
 
 
 def window_cases(process, supply, fclk, work):
@@ -295,8 +334,7 @@ def window_cases(process, supply, fclk, work):
         paths += [(f"supply_{step_name(step)}", nominal,
                    Point(f"v{step_name(step)}", round(supply + step, 3), NOMINAL_TEMP))
                   for step in WINDOW_SUPPLY_STEPS]
-    results, cpu = session("window", "window around the nominal lock", fclk, [nominal], paths, work)
-    return results, {"window": cpu}
+    return session("window around the nominal lock", fclk, [nominal], paths, work)
 
 
 def temp_name(temp):
@@ -343,6 +381,7 @@ def main():
     else:
         results, cpu = drift_cases(process, supply, temp, fclk, work)
     print("\n".join(report(results, cpu)))
+    print(cpu_time.line())
     return 0
 
 

@@ -7,6 +7,7 @@
 
 * options
 .option method=gear
+.options klu
 
 * parameters (fclk from the row)
 .param per={1/fclk} edge=100p start=0.2n
@@ -95,6 +96,7 @@ let dt_i_ps = (tb - ta)*1e12
 let dt_q_ps = (tn0 - tc)*1e12
 let ck90_minus_ck0_ps = (t90_1 - t0_1)*1e12
 print phase_err_deg duty_ck0_pct duty_ck90_pct dt_i_ps dt_q_ps ck90_minus_ck0_ps
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 
 .end

@@ -5,7 +5,8 @@ The path runs at fclk with the code held at the typical lock code and the detect
 after calibration, and the same run checks that the held code is still calibrated in this sample
 (held_residue_ratio: |D - N0| over half of B - A, at most 1). The detector's offset is the input
 skew (D minus N0 at the detector's pins) at which its early output stops firing, found by
-bisection in one ngspice session, so that every trial keeps this sample's mismatch. The two parts
+bisection in one ngspice session, so that every trial keeps this sample's mismatch (a trial
+repeated after alterparam and reset gives the same edge times to ten digits). The two parts
 use different devices, so their errors are independent draws and add per sample.
 """
 import os
@@ -17,6 +18,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from vq import cpu  # noqa: E402
 from vq import measure  # noqa: E402
 from vq import decks  # noqa: E402
 from vq.decks import includes, snapshot_parents  # noqa: E402
@@ -25,6 +27,16 @@ from vq.decks import includes, snapshot_parents  # noqa: E402
 # lock_code) on the same netlist
 LOCK_TAP = 3
 LOCK_CODE = 5
+
+# The held path creeps by a few thousandths of a degree a period after its start-up: two settling
+# periods and the worst of the next three stay within 0.02 deg of four and the worst of eight
+SETTLE_PERIODS = 2
+MEASURED_PERIODS = 3
+
+# D's first edge comes a period after N0's, so a trial of three periods holds two decisions, and
+# the probe 20 ps before its end reads the second as late after its N0 edge as a longer trial would
+TRIAL_PERIODS = 3
+BISECTION_STEPS = 9
 
 
 def code_levels(vdd):
@@ -42,11 +54,11 @@ cclkp clk_p{suffix} 0 30f
 cclkn clk_n{suffix} 0 30f
 """
 
-def path_deck(fclk, vdd, periods=8):
+def path_deck(fclk, vdd):
     return f"""* mismatch: signal path at the held lock code
 {includes()}
 .param period={{1/{fclk}}} edge=100p
-.param t_stop={{{periods + 4}*period}}
+.param t_stop={{{SETTLE_PERIODS + MEASURED_PERIODS}*period}}
 .csparam t_stop={{t_stop}}
 vavdd avdd 0 {{vdd}}
 vdvdd dvdd 0 {{vdd}}
@@ -70,12 +82,12 @@ wrdata path.txt v(ck0) v(ck90) v(xcore.a) v(xcore.b) v(xcore.d) v(xcore.n0)
 """
 
 
-def detector_deck(fclk, vdd, steps=9):
+def detector_deck(fclk, vdd, steps=BISECTION_STEPS):
     """Bisection of the skew at which early stops firing, inside one ngspice session."""
     return f"""* mismatch: detector timing offset
 {includes()}
 .param period={{1/{fclk}}} edge=100p skew=0
-.param t_stop={{6*period}}
+.param t_stop={{{TRIAL_PERIODS}*period}}
 .csparam t_stop={{t_stop}}
 .csparam t_probe={{t_stop-20p}}
 vavdd avdd 0 {{vdd}}
@@ -111,7 +123,11 @@ repeat {steps}
   alterparam skew = $&middle
   reset
   tran 2p $&t_stop 0 10p
+  let early_end = -100
   meas tran early_end find v(early) at=$&t_probe
+  if early_end lt -10
+    echo "trial_failed = 1"
+  end
   if early_end gt {vdd / 2}
     let low = middle
   else
@@ -146,19 +162,25 @@ def main():
     run(path_deck(fclk, vdd), "path", work)
     waves = measure.read_wrdata(work / "path.txt")
     time = waves["time"]
-    window = time > 4 * period
+    window = time > SETTLE_PERIODS * period
     _, path_err = measure.phase_error_deg(time[window], measure.wave(waves, "ck0")[window],
                                           measure.wave(waves, "ck90")[window], vdd / 2, period)
     _, held_ratio = measure.residue_valid(
         time[window], measure.wave(waves, "xcore.d")[window], measure.wave(waves, "xcore.n0")[window],
         measure.wave(waves, "xcore.a")[window], measure.wave(waves, "xcore.b")[window], vdd / 2, period)
 
-    run(detector_deck(fclk, vdd), "detector", work)
+    log = run(detector_deck(fclk, vdd), "detector", work)
+    if re.search(r"(?m)^trial_failed = 1", log):
+        raise RuntimeError(f"a bisection trial has no early level: see {work / 'detector.log'}")
+    if decks.logged(log, "bisection_steps") != BISECTION_STEPS:
+        raise RuntimeError("the bisection stopped short")
     waves = measure.read_wrdata(work / "detector.txt")
     time = waves["time"]
     d_edges = measure.crossings(time, measure.wave(waves, "d"), vdd / 2)
     n_edges = measure.crossings(time, measure.wave(waves, "n0"), vdd / 2)
     n_edges = n_edges[n_edges > 2 * period]
+    if d_edges.size == 0 or n_edges.size == 0:
+        raise measure.MeasureError("the final detector run has no D edge or no N0 edge to compare")
     skews = [d_edges[np.argmin(np.abs(d_edges - edge))] - edge for edge in n_edges]
     threshold = float(np.mean(skews))
     pd_offset = threshold / period * 360.0
@@ -170,6 +192,7 @@ def main():
     print(f"held_residue_ratio = {held_ratio:.4g}")
     print(f"held_tap = {LOCK_TAP}")
     print(f"held_code = {LOCK_CODE}")
+    print(cpu.line())
     return 0
 
 

@@ -2,8 +2,9 @@
 """Model bench: block simulations at the corner, the model's parameters fitted from them, the
 real-number model with cal_fsm in Icarus, then the transistor path at the model's code.
 
-Three block sessions feed the model. The delay line runs in place in quad_core with the detector
-gated off, one short transient a tap and code, and gives the edges of P0, N0, A, B, C and D. The
+Three block sessions feed the model. The delay line runs with the loads that it sees in quad_core
+and the detector gated off, one short transient a tap and code, and gives the edges of P0, N0, A,
+B, C and D. The
 interpolator core runs alone from bench drivers with its spacing stepped every period, and the
 detector runs from copies of the cells that drive it in quad_core with its skew stepped every
 period. The model's phase error is then checked against quad_core's own ck0 and ck90 at the
@@ -12,7 +13,6 @@ code that the model's search finds.
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -21,6 +21,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from vq import cpu  # noqa: E402
 from vq import measure  # noqa: E402
 from vq import decks  # noqa: E402
 from vq.decks import includes, snapshot_parents  # noqa: E402
@@ -46,7 +47,7 @@ PD_SETTLE = 4
 PD_LEAD = 150e-12
 PD_OFFSET_PERIODS = 8
 
-PATH_PERIODS = 10
+PATH_PERIODS = 7
 PATH_SETTLE = 4
 
 
@@ -72,10 +73,18 @@ cclkp clk_p 0 30f
 cclkn clk_n 0 30f"""
 
 
-def core_lines(vdd, long_first=False):
-    """quad_core with tap and code from parameters t1..t4 and c0..c5, detector gated off."""
+def core_lines(vdd, long_first=False, line=None):
+    """quad_core with tap and code from parameters t1..t4 and c0..c5, detector gated off; given
+    line (the text of quad_line), the delay line with the loads that it sees there."""
     taps = "\n".join(f"vtap{k} tap{k} 0 {{t{k}*{vdd}}}" for k in (4, 3, 2, 1))
     caps = "\n".join(f"vcap{k} cap{k} 0 {{c{k}*{vdd}}}" for k in range(CODE_BITS - 1, -1, -1))
+    if line:
+        dut = f"""{line}
+xcore clk_p clk_n en pd_en tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
++ ck0 ck90 ck180 ck270 avdd 0 dvdd 0 quad_line"""
+    else:
+        dut = """xcore clk_p clk_n en pd_en tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
++ ck0 ck90 ck180 ck270 early late ref_div avdd 0 dvdd 0 quad_core"""
     return f"""vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 vload vload 0 {vdd}
@@ -84,8 +93,7 @@ vpd pd_en 0 0
 {taps}
 {caps}
 {clock_sources(vdd, long_first)}
-xcore clk_p clk_n en pd_en tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
-+ ck0 ck90 ck180 ck270 early late ref_div avdd 0 dvdd 0 quad_core
+{dut}
 {decks.LOADS}"""
 
 
@@ -95,8 +103,8 @@ def setting_lines(tap, code):
     return "\n".join(lines)
 
 
-def line_deck(fclk, vdd):
-    """Delay line in place: every tap at LINE_CODES, one transient each, stopped once D has
+def line_deck(fclk, vdd, line):
+    """Delay line with its loads: every tap at LINE_CODES, one transient each, stopped once D has
     risen and fallen four times. The stop time is estimated from the replicas already measured on
     the tap, and a point whose D edges are missing runs again one period longer."""
     params = " ".join([f"t{k}=0" for k in TAPS] + [f"c{k}=0" for k in range(CODE_BITS)])
@@ -148,7 +156,7 @@ def line_deck(fclk, vdd):
                 f"echo \"line_point tap {tap} code {code} replica $&replica tries $&tries\"",
             ]
     control = "\n".join(body)
-    return f"""* model bench: delay line in place, tap and code swept, detector gated off
+    return f"""* model bench: delay line with its loads, tap and code swept, detector gated off
 {includes()}
 .param period={{1/{fclk}}} edge=100p
 .param {params}
@@ -156,7 +164,7 @@ def line_deck(fclk, vdd):
 .csparam half={{{vdd}/2}}
 
 * sources and DUT
-{core_lines(vdd, long_first=True)}
+{core_lines(vdd, long_first=True, line=line)}
 .save {nodes}
 
 * control
@@ -530,7 +538,7 @@ def path_figures(waves, period):
 # runs
 
 def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    return cpu.seconds()
 
 
 def run_deck(deck, name, work):
@@ -545,7 +553,7 @@ def block_figures(fclk, vdd, work):
     period = 1.0 / fclk
     figures = {"fclk_hz": fclk}
 
-    folder, log = run_deck(line_deck(fclk, vdd), "line", work)
+    folder, log = run_deck(line_deck(fclk, vdd, decks.line(work)), "line", work)
     if re.search(r"(?m)^line_failed", log):
         raise RuntimeError("the delay-line sweep missed D's edges at some point")
     for tap in TAPS:

@@ -21,14 +21,23 @@
 .include ../build/sch/saff.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* options
+* KLU for the transient and the operating points; .noise needs Sparse, set before it below
+.options klu
+
 * parameters
 .param period={1/fclk} edge=100p
-.param t_stop={8*period}
+* the measured edges all fall in the fifth period
+.param t_stop={6*period}
 .csparam t_stop={t_stop}
 .csparam fclk={fclk}
 .csparam low={0.4*vdd}
 .csparam high={0.6*vdd}
 .csparam half={0.5*vdd}
+* the interpolator's sweep from 0.4 to 0.6 of the supply (its trip lies at 0.46 to 0.53 over the
+* corners), on the 5 mV grid from 0.3 V
+.csparam sweep_low={0.3 + 5m*floor((0.4*vdd - 0.3)/5m)}
+.csparam sweep_high={0.3 + 5m*ceil((0.6*vdd - 0.3)/5m)}
 
 * running circuit for the slew rates: code held at tap 3, code 0 (the typical lock at 0.8 GHz)
 vavdd avdd 0 {vdd}
@@ -127,8 +136,14 @@ op
 set trip_fine = "$&v(trip_fine)"
 set trip_stage = "$&v(trip_stage)"
 set trip_tap = "$&v(trip_tap)"
-dc vnin_pi 0.3 1.5 5m
+dc vnin_pi $&sweep_low $&sweep_high 5m
+* a failed meas keeps its old value, and a vector cleared before the sweep sits in another plot
+let trip_pi_dc = -1
 meas dc trip_pi_dc when v(nout_pi)=$&half
+if trip_pi_dc lt 0
+  echo "noise: no trip point of the interpolator inside the sweep"
+  quit 1
+end
 set trip_pi = "$&trip_pi_dc"
 echo "trip_fine_v = $trip_fine"
 echo "trip_stage_v = $trip_stage"
@@ -136,6 +151,7 @@ echo "trip_tap_v = $trip_tap"
 echo "trip_pi_v = $trip_pi"
 
 * integrated output noise at each trip point (V rms), then the figures for vq.noise
+option sparse
 alter vnin_fine dc = $trip_fine
 noise v(nout_fine) vnin_fine dec 10 1e6 1e11 1
 echo "vn_fine = $&onoise_total"
@@ -165,5 +181,6 @@ wrdata spectrum_pi.txt onoise.m.xn_pi.xmpo.msky130_fd_pr__pfet_01v8 onoise.m.xn_
 setplot noise9
 wrdata spectrum_mix.txt onoise.m.xn_pi.xmpa2.msky130_fd_pr__pfet_01v8 onoise.m.xn_pi.xmna2.msky130_fd_pr__nfet_01v8 onoise.m.xn_pi.xmpb2.msky130_fd_pr__pfet_01v8 onoise.m.xn_pi.xmnb2.msky130_fd_pr__nfet_01v8 onoise.m.xn_pi.xmpa1.msky130_fd_pr__pfet_01v8 onoise.m.xn_pi.xmna1.msky130_fd_pr__nfet_01v8 onoise.m.xn_pi.xmpb1.msky130_fd_pr__pfet_01v8 onoise.m.xn_pi.xmnb1.msky130_fd_pr__nfet_01v8
 echo "noise_fclk = $&fclk"
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -15,6 +15,9 @@
 .include ../build/sch/saff.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* options
+.options klu
+
 * parameters
 .param t_enable=60n
 .param t_stop=120n
@@ -66,5 +69,6 @@ set wr_singlescale
 set wr_vecnames
 let isupply = i(vavdd) + i(vdvdd)
 wrdata pwrdn.txt v(avdd) v(en) isupply
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

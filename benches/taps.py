@@ -16,6 +16,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from vq import cpu  # noqa: E402
 from vq import measure  # noqa: E402
 from vq import decks  # noqa: E402
 from vq.decks import CODE_BITS, includes, logged, search_lines, set_code_lines  # noqa: E402
@@ -25,8 +26,12 @@ from vq.decks import snapshot_parents  # noqa: E402
 # at 0.6 GHz (T/2 = 833 ps, between R(4, 0) and R(4, 63)).
 FCLK = {1: 800e6, 2: 800e6, 3: 800e6, 4: 600e6}
 
-def tap_deck(tap, fclk, vdd, search_periods=6, path_periods=12):
-    """One session: a binary search of the code on D - N0, then the path at the best code."""
+def tap_deck(tap, fclk, vdd, probe_periods=3.5, path_periods=8):
+    """One session: a binary search of the code on D - N0, then the path at the best code.
+
+    A trial reads the first N0 edge after probe_periods, once the line has reached its periodic
+    state, and D within half a period of it, so it stops one period after the probe. The path's
+    first four periods settle and the last four are measured."""
     taps = "\n".join(f"vtap{k} tap{k} 0 {vdd if k == tap else 0}" for k in (4, 3, 2, 1))
     caps = "\n".join(f"vcap{k} cap{k} 0 {{c{k}*{vdd}}}" for k in range(CODE_BITS - 1, -1, -1))
     code_params = " ".join(f"c{k}=1" for k in range(CODE_BITS - 1, -1, -1))
@@ -34,11 +39,12 @@ def tap_deck(tap, fclk, vdd, search_periods=6, path_periods=12):
 {includes()}
 .param period={{1/{fclk}}} edge=100p
 .param {code_params}
-.param t_search={{{search_periods}*period}}
+.param t_probe={{{probe_periods}*period}}
+.param t_search={{t_probe+period}}
 .param t_path={{{path_periods}*period}}
 .csparam t_search={{t_search}}
 .csparam t_path={{t_path}}
-.csparam t_probe={{t_search-2.5*period}}
+.csparam t_probe={{t_probe}}
 .csparam t_window={{period/2}}
 .csparam half={{{vdd}/2}}
 
@@ -121,6 +127,7 @@ def main():
         figures.update(tap_figures(tap, FCLK[tap], vdd, work))
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
+    print(cpu.line())
     return 0
 
 

@@ -15,12 +15,17 @@
 .include ../build/sch/saff.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* options
+.options klu
+
 * parameters
 .param period={1/fclk}
 .param edge=100p
 .param t_release=5n
 .param t_stop={t_release + 32*5n + 10*period + 1n}
+.param t_after={10*period + 1n}
 .csparam t_stop={t_stop}
+.csparam t_after={t_after}
 .csparam half={vdd/2}
 
 * supplies
@@ -70,7 +75,18 @@ xl270 ck270 vload ck_load
 set num_threads=1
 * ngspice cuts trtol to 1 for the whole circuit when an XSPICE device is present; this restores 7
 set xtrtol=7
+
+* stop at lock plus two settling and eight measured periods; without a lock the run goes on to
+* t_stop, the last moment at which a search of 32 clocks could still end
+stop when v(cal_done) > $&half
 tran 2p $&t_stop 0 10p
+let t_halt = time[length(time) - 1]
+if t_halt lt t_stop - t_after
+  delete all
+  let t_end = t_halt + t_after
+  stop when time > $&t_end
+  resume
+end
 set wr_singlescale
 set wr_vecnames
 let a = v(xvq.xcore.a)
@@ -93,5 +109,6 @@ let code = code_bus[last]
 let tap = tap_bus[last]
 echo "lock_code = $&code"
 echo "lock_tap = $&tap"
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

@@ -15,6 +15,9 @@
 .include ../build/sch/saff.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* options
+.options klu
+
 * parameters: variant 1 input clock starting late, 2 reset released while en is low,
 * 3 en pulsed low mid-search, 4 recalibration request after done, 5 input clock stopped after
 * lock with en pulled low, restarted at 0.5 GHz, then en high again; 6 input duty cycle 51 %,

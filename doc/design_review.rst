@@ -243,3 +243,38 @@ to one more reviewer. Every row below names what covers it now.
        crossings.
      - Block records (input buffer, detector, interpolator, delay line); ``signoff/crossings.toml``.
        One rule is unmet there: the largest chosen step at ff_rc_high (1.06 of Dt/2), listed.
+
+Review of the second and third landings
+---------------------------------------
+
+The third landing was read as netlists, records, layout and waveforms, and timed, and the revised
+plan went to one more reviewer. The rows below are the ones this revision answers; the delay-line
+findings of the same review (own-rail taps, reach in place, supply drift, resistors in the stage,
+bottom plates) and the drawn blocks are for the revisions that follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - RV14
+     - serious
+     - One CI run took 440 CPU minutes (81 minutes on eight cores); the nominal machine has two
+       cores and CI stops at 120 minutes. The model fault reran a 730 s bench at three corners.
+     - 180 CPU minutes a run with a budget for each bench; KLU in every transient; the top bench
+       stops eight measured periods after lock; trim searches on the delay line alone; the DF2
+       fault on the fine bench; every bench prints its CPU time.
+     - The two-core CI run of this revision (``taskset -c 0,1 bash .ci/run`` in a clean clone),
+       with its wall time, CPU minutes and each bench's CPU time in the README (CIRUN_RV14).
+   * - RV20
+     - serious
+     - KLU alone leaves about 290 CPU minutes, 145 minutes on two cores.
+     - Simulated time cut bench by bench: windows no longer than the figure needs, searches on
+       the line alone, faults on short benches; the supply window and the top-bench variants
+       stay make targets outside CI. Each change shown against the old bench on the same
+       netlist (CI time record in ``doc/``).
+     - The per-bench CPU table in the README and the two-core CI run (CIRUN_RV20).

@@ -14,6 +14,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from vq import cpu  # noqa: E402
+
 CORNERS = ("slow", "fast")
 LIBERTY = {
     "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
@@ -174,6 +177,7 @@ def main():
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"power_uw = {max(power.values()) * 1e6:.1f}")
+    print(cpu.line())
     return 0
 
 

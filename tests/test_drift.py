@@ -12,6 +12,7 @@ import drift  # noqa: E402
 from vq.measure import MeasureError  # noqa: E402
 
 VDD = 1.8
+LINE = ".subckt quad_line clk_p\n.ends quad_line\n"
 T = 1.25e-9
 FCLK = 1 / T
 
@@ -188,15 +189,43 @@ def test_every_transient_runs_at_its_point(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     cold, hot = drift.Point("cold", 1.8, -20.0), drift.Point("hot", 1.62, 100.0)
-    deck = drift.session_deck("test", FCLK, [cold, hot], [("temp_up", cold, hot)])
-    lines = [line.strip() for line in deck.splitlines()]
-    resets = [index for index, line in enumerate(lines) if line == "reset"]
-    assert len(resets) == 2 * (3 + 6) + 3
-    assert all(lines[index + 1].startswith("option temp=") for index in resets)
-    assert lines.count("option temp=-20.0") == 3 + 6 + 1
-    assert lines.count("option temp=100.0") == 3 + 6 + 2
-    assert "alterparam supply = 1.62" in lines
-    assert "wrdata path_temp_up.txt" in " ".join(lines)
+    search = drift.search_deck("test", FCLK, [cold, hot], LINE)
+    paths = drift.path_deck("test", FCLK, 1.8, [("at_cold", cold, cold, 3, 12),
+                                                ("at_hot", hot, hot, 4, 5),
+                                                ("temp_up", cold, hot, 3, 12)])
+    for deck, count, cold_count, hot_count in ((search, 2 * (3 + 6), 3 + 6, 3 + 6),
+                                               (paths, 3, 1, 2)):
+        lines = [line.strip() for line in deck.splitlines()]
+        resets = [index for index, line in enumerate(lines) if line == "reset"]
+        assert len(resets) == count
+        assert all(lines[index + 1].startswith("option temp=") for index in resets)
+        assert lines.count("option temp=-20.0") == cold_count
+        assert lines.count("option temp=100.0") == hot_count
+        assert "alterparam supply = 1.62" in lines
+    assert "avdd 0 dvdd 0 quad_line" in search and "avdd 0 dvdd 0 quad_core" not in search
+    assert "avdd 0 dvdd 0 quad_core" in paths and "quad_line" not in paths
+    assert "wrdata path_temp_up.txt" in paths
+
+
+def test_path_holds_the_code_found():
+    cold, hot = drift.Point("cold", 1.8, -20.0), drift.Point("hot", 1.8, 100.0)
+    lines = drift.path_lines("temp_up", cold, hot, 2, 0b100101).splitlines()
+    assert [line for line in lines if line.startswith("alterparam t")] == [
+        "alterparam t4 = 0", "alterparam t3 = 0", "alterparam t2 = 1", "alterparam t1 = 0"]
+    assert [line for line in lines if line.startswith("alterparam c")] == [
+        "alterparam c0 = 1", "alterparam c1 = 0", "alterparam c2 = 1", "alterparam c3 = 0",
+        "alterparam c4 = 0", "alterparam c5 = 1"]
+    assert lines.index("alterparam supply = 1.8") < lines.index("reset") < lines.index("option temp=100.0")
+
+
+def test_trial_reads_one_period_after_the_probe(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = drift.search_deck("test", FCLK, [drift.Point("cold", 1.8, -20.0)], LINE)
+    assert ".param t_probe={3.5*period}" in deck
+    assert ".param t_search={t_probe+period}" in deck
+    assert ".csparam t_probe={t_probe}" in deck
 
 
 def test_names_of_steps():

@@ -179,6 +179,20 @@ def test_pwrdn_values(tmp_path, capsys):
     assert float(printed["istop_ua"]) == pytest.approx(300.0, abs=0.1)
 
 
+def test_pwrdn_window_ends_before_the_enable_edge(tmp_path, capsys):
+    # en rises over 100 ps from 40 ns; its edge couples -2 mA into the supply from 10 to 60 ps
+    time = np.linspace(0, 90e-9, 90001)
+    en = np.clip((time - 40e-9) / 100e-12, 0.0, 1.0) * VDD
+    current = np.where(time < 40.2e-9, -5e-6, -300e-6)
+    current = np.where((time > 40.01e-9) & (time < 40.06e-9), 2e-3, current)
+    rows = "\n".join(f"{t:.6e} {VDD} {e:.6e} {i:.6e}" for t, e, i in zip(time, en, current))
+    path = tmp_path / "pwrdn.txt"
+    path.write_text("time v(avdd) v(en) isupply\n" + rows + "\n")
+    measure.pwrdn_figures(path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["ipd_ua"]) == pytest.approx(5.0, abs=0.05)
+
+
 def test_pwrdn_needs_one_enable_edge(tmp_path):
     time = np.linspace(0, 80e-9, 801)
     rows = "\n".join(f"{t:.6e} {VDD} 0 -1e-6" for t in time)

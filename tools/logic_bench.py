@@ -12,6 +12,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from vq import cpu  # noqa: E402
+
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 CORNERS = ("tt", "ss", "ff")
 FIGURES = ("failures", "unknown_outputs")
@@ -57,6 +60,7 @@ def main():
             totals[name] += figures[name]
     for name in FIGURES:
         print(f"{name} = {totals[name]}")
+    print(cpu.line())
     return 0
 
 

@@ -24,6 +24,64 @@ xl180 ck180 vload ck_load
 xl270 ck270 vload ck_load
 """
 
+# The delay line with the loads that it sees in quad_core, for trials that read only its own
+# edges. The detector is gated off there, so of pd only its input gating stays (its outputs hold
+# still), and of the divider only the two flip-flops whose clock pins P0 and N0 drive (the others
+# sit in reset behind div1).
+LINE_LEFT_OUT = ("xpd", "xdiv2", "xdiv3", "cw_early", "cw_late")
+LINE_PORTS_LEFT_OUT = ("early", "late", "ref_div")
+PD_GATING = ("xnand_d", "xinv_d", "xnand_db", "xinv_db", "xnand_n0", "xinv_n0", "xnand_p0",
+             "xinv_p0")
+
+
+def subckt(text, name):
+    """(ports, element lines) of one .subckt in a netlist, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            body = []
+            for element in lines[index + 1:]:
+                if element.lower().startswith(".ends"):
+                    return words[2:], body
+                body.append(element)
+    raise RuntimeError(f"no subcircuit {name}")
+
+
+def line_subckt(quad_core, pd):
+    """quad_line from the text of quad_core.spice and pd.spice: quad_core without the parts in
+    LINE_LEFT_OUT, with pd's input gating wired as quad_core wires pd."""
+    ports, body = subckt(quad_core, "quad_core")
+    kept = [element for element in body if element.split()[0] not in LINE_LEFT_OUT]
+    instance = [element.split() for element in body if element.split()[0] == "xpd"]
+    if len(kept) != len(body) - len(LINE_LEFT_OUT) or len(instance) != 1:
+        raise RuntimeError("quad_core no longer has the parts that quad_line leaves out")
+    for element in kept:
+        stray = set(element.split()[1:]) & set(LINE_PORTS_LEFT_OUT)
+        if stray:
+            raise RuntimeError(f"quad_line leaves out {', '.join(sorted(stray))}, which "
+                               f"{element.split()[0]} uses")
+    pd_ports, pd_body = subckt(pd, "pd")
+    pins = dict(zip(pd_ports, instance[0][1:-1]))
+    gating = [element.split() for element in pd_body if element.split()[0] in PD_GATING]
+    if len(gating) != len(PD_GATING):
+        raise RuntimeError("pd no longer has the input gating that quad_line keeps")
+    gating = [" ".join([words[0]] + [pins.get(word, f"pd_{word}") for word in words[1:-1]]
+                       + [words[-1]]) for words in gating]
+    line_ports = [port for port in ports if port not in LINE_PORTS_LEFT_OUT]
+    return "\n".join([f".subckt quad_line {' '.join(line_ports)}", *kept,
+                      "* phase detector's input gating", *gating, ".ends quad_line", ""])
+
+
+def line(work):
+    """quad_line from the parents' snapshot in the run folder."""
+    return line_subckt((work / "quad_core.spice").read_text(), (work / "pd.spice").read_text())
+
 
 def snapshot_parents(work):
     """Copy the hand-written parents into the run folder once, so that every deck of this run
@@ -33,12 +91,15 @@ def snapshot_parents(work):
 
 
 def includes():
-    """Models and cells from signoff, the parents' snapshot, the kit's standard cells."""
+    """Models and cells from signoff, the parents' snapshot, the kit's standard cells, and the
+    KLU solver, which runs these transients in about two thirds of the time of the default one
+    (a .noise analysis must not use it)."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     work = Path(os.environ["SIGNOFF_DIR"])
     lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines += [f".include {work / name}" for name in PARENTS]
     lines.append(f".include {STDCELLS.format(pdk=pdk)}")
+    lines.append(".options klu")
     return "\n".join(lines)
 
 

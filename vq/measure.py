@@ -327,15 +327,22 @@ def top_figures(path, cal_period=5e-9, settle_periods=2):
 
 
 def pwrdn_figures(path, window=20e-9):
-    """Supply current with en low over the last window before en rises (ipd), and with en high
-    and the clock still stopped over the last window of the transient (istop), in uA."""
+    """Supply current with en low over the last window before en starts to rise (ipd), and with
+    en high and the clock still stopped over the last window of the transient (istop), in uA.
+    The ipd window ends where en leaves 1 % of the supply: en's edge couples charge into the
+    supply, which would pull a window ending at its midpoint below the disabled current."""
     waves = read_wrdata(path)
     time = waves["time"]
     vdd = float(np.median(wave(waves, "avdd")))
-    rises = crossings(time, wave(waves, "en"), vdd / 2.0, rising=True)
+    en = wave(waves, "en")
+    rises = crossings(time, en, vdd / 2.0, rising=True)
     if rises.size != 1:
         raise MeasureError(f"en rises {rises.size} times, expected once")
-    enabled = rises[0]
+    starts = crossings(time, en, 0.01 * vdd, rising=True)
+    starts = starts[starts <= rises[0]]
+    if starts.size == 0:
+        raise MeasureError("en does not start from its low level")
+    enabled = starts[-1]
     if enabled - time[0] < window or time[-1] - enabled < 2 * window:
         raise MeasureError("the transient is too short for two averaging windows")
     current = wave(waves, "isupply")

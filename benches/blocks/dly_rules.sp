@@ -9,7 +9,7 @@ dly_tune rules on the replica chain: reach, aliasing, span and step
 .include ../../spice/dly_tune.spice
 
 * options
-.options method=gear
+.options method=gear klu
 
 * parameters
 * fclk (Hz) is given by the caller; the records use 0.5 GHz, where every code settles. A default
@@ -223,5 +223,6 @@ while tap lt 3
   let tap = tap + 1
 end
 echo "overlap_margin_ps = $&overlap_margin"
+shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

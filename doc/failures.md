@@ -343,3 +343,37 @@ C-only extraction).
   N0 - C is 2 to 11 ps while B - A is 31 to 45 ps, which is the complementary-edge skew term
   of the rails that start A and C (RV2). Open: it belongs to the input buffer and the fine
   delay, and leaves ff only 0.4 deg for temperature drift (3.99 deg at ff, 0.8 GHz).
+
+## CI time
+
+Figures from `signoff sim` runs of single benches at one corner on the same netlist (schematic
+blocks, pi_quad from its C-only extraction); the CI time record in `doc/` has each pair.
+
+- **One CI run too long for two cores.** The clean-clone CI run of f105e7a took 445 CPU minutes,
+  which two cores would need about 223 minutes to finish, against CI's 120. Cause: every bench
+  simulated more than its figures read. The top bench ran 26 to 40 periods after lock to the end
+  of the longest possible search, the mismatch path twelve periods, every trim-search trial six
+  periods of the whole core, and the planted DF2 fault reran the model bench at three corners.
+  Fix: KLU in every transient, windows cut to what each figure reads, the trim searches and the
+  model's line sweep on the delay line alone with its loads, and the fault on a short bench.
+- **Trim searches on the whole core.** Each trial of the drift and taps searches simulated all of
+  quad_core for six periods, though it reads only D and N0 at the first N0 edge after 3.5
+  periods. Fix: drift's searches and the model's line sweep run on quad_line, built at run time
+  from quad_core's netlist without the detector and its divider, and every trial stops one period
+  after its probe. The residues agree with the whole core's to 0.001 ps. Dropping the output
+  flip-flops as well moved them by up to 0.006 ps, so the line keeps them.
+- **Planted fault on a long bench.** The DF2 dummy-load fault reran the model bench (about 730
+  CPU s) at three corners, 36 of CI's CPU minutes. Fix: a fine bench runs the line in place for
+  four periods at tap 3, code 5 and prints Dt' - Dt (about 25 CPU s a corner); the fault is
+  judged by its row, fine_mismatch, and moves it from -4.7 to -25.7 ps at tt.
+- **Noise bench sweeping the whole core.** The DC sweep of the interpolator's noise copy from 0.3
+  to 1.5 V took 144 of 200 CPU s a corner, at about 50 Newton iterations a point of the whole
+  circuit. Fix: the sweep covers 0.4 to 0.6 of the supply on the same 5 mV grid, where the trip
+  lies at every corner, and a trip outside it stops the deck. KLU runs the transient and the
+  operating points, and Sparse is set again before `.noise`. Every figure and spectrum is
+  unchanged at tt, ss and ff.
+- **Power-down current read through en's edge.** The ipd window ended at the midpoint of en's
+  rising edge, so it took in the charge that the edge couples into the supply and read 16.9 uA
+  where the current with en low is 17.7 uA (ff, both clock levels). Fix: the window ends where en
+  leaves 1 % of the supply (`vq.measure.pwrdn_figures`, with a test whose edge couples a spike
+  into the supply).
