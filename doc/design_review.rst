@@ -269,7 +269,9 @@ bottom plates) and the drawn blocks are for the revisions that follow.
        stops eight measured periods after lock; trim searches on the delay line alone; the DF2
        fault on the fine bench; every bench prints its CPU time.
      - The two-core CI run of this revision (``taskset -c 0,1 bash .ci/run`` in a clean clone),
-       with its wall time, CPU minutes and each bench's CPU time in the README (CIRUN_RV14).
+       with its wall time, CPU minutes and each bench's CPU time in the README: 71.2 minutes
+       and 141.4 CPU minutes for commit 244dbde. Drift (35.3) and model (12.4 CPU minutes)
+       miss their own budgets and stand in ``signoff/pending``.
    * - RV20
      - serious
      - KLU alone leaves about 290 CPU minutes, 145 minutes on two cores.
@@ -277,4 +279,5 @@ bottom plates) and the drawn blocks are for the revisions that follow.
        the line alone, faults on short benches; the supply window and the top-bench variants
        stay make targets outside CI. Each change shown against the old bench on the same
        netlist (CI time record in ``doc/``).
-     - The per-bench CPU table in the README and the two-core CI run (CIRUN_RV20).
+     - The per-bench CPU table in the README and in the CI time record, from the two-core CI
+       run of commit 244dbde.

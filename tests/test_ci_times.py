@@ -28,7 +28,8 @@ def test_runs_grouped_by_bench_and_fault(tmp_path, capsys):
     write(config, "spec/top/tt_fclk_8e8/run.log", "cpu_s = 500.0\n")
     write(config, "spec/top/ss_fclk_8e8/run.log", "cpu_s = 100.0\n")
     write(config, "spec/drift/tt_fclk_8e8/command.log", "cpu_s = 60.0\n")
-    write(config, "faults/pi_en/spec/pwrdn/ff/run.log", "cpu_s = 6.0\n")
+    write(config, "faults/pi_en/run/spec/pwrdn/ff/run.log", "cpu_s = 6.0\n")
+    write(config, "faults/pi_en/run.log", "SIGNOFF FAIL\n")
     table = ci_times.collect([config])
     assert table[("vicinal_quad", "top")] == [100.0, 500.0]
     assert table[("vicinal_quad", "drift")] == [60.0]

@@ -4,9 +4,11 @@ deck and command bench prints last.
 
     python3 tools/ci_times.py build/signoff/vicinal_quad build/signoff/pi_quad ...
 
-A run folder holds run.log (a deck) or command.log (a command bench). Runs are grouped by the
-configuration and the bench, or by the fault for the runs under a fault's folder. A run whose log
-has no cpu_s line is counted as missing, never as zero, and makes the exit status 1.
+A bench's run folder lies below a spec folder and holds run.log (a deck) or command.log (a
+command bench); signoff's own log of a fault's rerun, beside that rerun's spec folder, is not a
+bench run. Runs are grouped by the configuration and the bench, or by the fault for the runs under
+a fault's folder. A run whose log has no cpu_s line is counted as missing, never as zero, and makes
+the exit status 1.
 """
 import re
 import sys
@@ -41,6 +43,8 @@ def collect(folders):
             raise FileNotFoundError(f"no sign-off output folder {folder}")
         for log in sorted(path for name in LOGS for path in folder.rglob(name)):
             relative = log.parent.relative_to(folder)
+            if "spec" not in relative.parts:
+                continue
             table[group_of(folder.name, relative)].append(run_cpu(log.read_text(errors="replace")))
     return table
 

@@ -31,8 +31,11 @@ interpolator core pi_quad from its C-only extraction, and every other block from
 (xschem leaves and SPICE parents, junction areas given, estimated wire loads between blocks),
 unless the row says it comes from the model. The phase-error and duty rows are therefore the
 specification's rows on extracted transistors for the drawn core. The figures come from one run
-of `.ci/run` in a clean clone of commit f105e7a, whose circuit, logic, benches and
-configurations are this tree's (section CI).
+of `.ci/run` on two cores (`taskset -c 0,1`) in a clean clone of commit 244dbde, whose circuit,
+logic, benches and configurations are this tree's (section CI). They agree with the previous
+landing's run of f105e7a to the digits shown, except ipd, whose averaging window now ends before
+en's edge, the mismatch rows, whose held path is shorter, and the range of the drift supply
+duty rows, where two cases 0.2 % apart changed places (`doc/ci_time.md` has both runs).
 
 | row | limit | tt 0.5 / 0.8 GHz | ss 0.5 / 0.8 GHz | ff 0.5 / 0.8 GHz | worst | status |
 |---|---|---|---|---|---|---|
@@ -44,9 +47,9 @@ configurations are this tree's (section CI).
 | lock_valid (code_valid) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 | met |
 | lock tap, code (printed) | | 4, 18 / 3, 5 | 3, 9 / 1, 0 | 4, 51 / 4, 12 | | |
 | idd (tt, 0.8 GHz) | <= 3 mA | - / 2.72 | | | 2.72 | met |
-| ipd (ff, 1.98 V, 100 C, clock stopped high and low) | <= 20 uA | | | 16.9 | 16.9 | met |
-| sigma (tt, 0.8 GHz, 30 samples) | <= 1.5 deg | - / 0.83 | | | 0.83 | met |
-| sigma_stretch | <= 1.0 deg (stretch) | - / 0.83 | | | 0.83 | met (stretch) |
+| ipd (ff, 1.98 V, 100 C, clock stopped high and low) | <= 20 uA | | | 17.7 | 17.7 | met |
+| sigma (tt, 0.8 GHz, 30 samples) | <= 1.5 deg | - / 0.81 | | | 0.81 | met |
+| sigma_stretch | <= 1.0 deg (stretch) | - / 0.81 | | | 0.81 | met (stretch) |
 | phase_noise (estimate from .noise, transition estimate, 0.8 GHz) | <= -150 dBc/Hz (stretch) | - / -150.8 | - / -155.9 | - / -148.3 | -148.3 (ff) | missed at ff (stretch, gates nothing) |
 | model_agreement (model against the transistor path at the model's code, 0.8 GHz) | <= 1 deg | - / 0.61 | - / 0.26 | - / 0.02 | 0.61 (tt) | met |
 | logic_bench, logic_reset (Icarus around the model, tt, ss and ff parameters) | 0, 0 | | | | 0, 0 | met |
@@ -63,11 +66,12 @@ architecture's delay-line rules:
 |---|---|---|---|
 | function_ss_tap2, phase_error_ss_tap2 (ss, 0.68 GHz, where the search takes tap 2) | 1; <= 4 deg | 1; 0.31 deg (tap 2, code 2; duty 50.01 / 49.76 %) | met |
 | taps_* (tt, each tap forced and trimmed; tap 4 at 0.6 GHz) | <= 4 deg; 47 to 53 % | phase error 0.72, 1.97, 0.54, 2.07 deg on taps 1 to 4; duty 48.56 to 50.63 % | met |
-| held_residue (30 samples, tap 3, code 5 held) | <= 1 | 0.014 to 0.277 | met |
+| held_residue (30 samples, tap 3, code 5 held) | <= 1 | 0.010 to 0.296 | met |
 | model_fine_mismatch (Dt' - Dt at the model's code, tt, ss, ff) | -8 to +8 ps | -4.50, -5.64, -5.27 ps | met |
+| fine_mismatch (Dt' - Dt on the line in place, tap 3, code 5, tt, ss, ff, 0.8 GHz) | -8 to +8 ps | -4.68, -4.75, -3.83 ps | met |
 | drift_temp_phase_error, drift_temp_duty_i/q (code found at -20 C and held at 100 C and back, tt, ss, ff, 0.5 and 0.8 GHz) | <= 4 deg; 47 to 53 % | 3.99 deg at ff, 0.8 GHz (worst); duty 47.34 to 50.76 % | met |
-| drift_supply_phase_error (code found at 1.62 V and held at 1.98 V and back, tt, 27 C) | <= 4 deg | 15.55 / 21.43 deg at 0.8 / 0.5 GHz | pending (see `signoff/pending`) |
-| drift_supply_duty_i/q | 47 to 53 % | 50.07 to 50.68 % | met |
+| drift_supply_phase_error (code found at 1.62 V and held at 1.98 V and back, tt, 27 C) | <= 4 deg | 15.54 / 21.43 deg at 0.8 / 0.5 GHz | pending (see `signoff/pending`) |
+| drift_supply_duty_i/q | 47 to 53 % | 49.89 to 50.67 % | met |
 | crossings: reach_short, reach_long, no_alias, span, overlap, polarity, power_tap | section 3 rules | R(1, 0) 591 ps at ss; R(4, 63) 1064 ps at ff_cold; R(3, 0) 555 ps at tt | met on the rules deck; see reach_in_place in `signoff/pending` |
 | crossings: step | <= 1 of Dt/2 | 1.06 at ff_rc_high; 0.60 to 0.92 elsewhere | pending (see `signoff/pending`) |
 | pi_quad: phase_error (interp bench, extracted core alone, tt, ss, ff at 0.5 and 0.8 GHz) | <= 4 deg | 0.0017 at most; DRC clean, LVS match | met (SIGNOFF PASS) |
@@ -80,8 +84,10 @@ the macro.
 
 The planted faults, each a patch that signoff applies to a copy: the 90 degree interpolator's
 enable tied high (schematic and drawn core) raises the power-down current past its limit and is
-caught by the ipd row; DF2 without its dummy loads moves the model's Dt' - Dt from -4.5 to
--25.7 ps (tt) and is caught by model_fine_mismatch; the logic's en synchroniser clocked by the
+caught by the ipd row (1103 uA); DF2 without its dummy loads moves Dt' - Dt on the line in place
+from -4.7 to -25.7 ps at tt (-30.1 at ss, -24.1 at ff, `signoff sim` on a patched copy) and is
+caught by fine_mismatch (the model bench's own Dt' - Dt moved from -4.5 to -25.7 ps under the
+same patch when that bench judged the fault); the logic's en synchroniser clocked by the
 gated clock fails 18 cases of the logic bench; ck90's input lines crossed in the drawn row are
 caught by LVS in the pi_quad configuration.
 
@@ -93,9 +99,10 @@ gives the window (-0.10 to +0.05 V at tt) beyond which cal_recal must be raised.
 
 ![outputs after lock](doc/top_tt_0p5ghz.png)
 
-The plot (made by `tools/plot_top.py` from the top bench's waveform at tt and 0.5 GHz in the
-`signoff sim` run above) shows the four outputs rail to rail in the order 0-90-180-270 after lock,
-and cal_done rising 24.5 calibration clocks after rst_n.
+The plot (made by `tools/plot_top.py` from the top bench's waveform at tt and 0.5 GHz in the CI
+run of 244dbde) shows the four outputs rail to rail in the order 0-90-180-270 after lock, and
+cal_done rising 24.5 calibration clocks after rst_n; the transient now ends eight measured
+periods after that.
 
 ![pi_quad layout](doc/pi_quad_layout.png)
 
@@ -103,13 +110,13 @@ The interpolator core is 89.8 x 20.1 um: a dummy, ck0, ck90, ck270, ck180 and a 
 the two branches of each interpolator interleaved finger by finger (layout record in
 `doc/layout_pi_quad.md`).
 
-CPU time, one thread, from the `signoff sim` runs of this netlist: a top run 1100 to 1300 s,
-which misses the 600 s planned; the taps bench 1023 s for its four taps; a mismatch sample about
-146 s; the model bench about 730 s a corner (its block runs 660 s); the drift bench 500 to 1750 s
-a run (tt at 0.5 GHz the longest, with both its temperature and supply sessions); the noise bench
-about 300 s a corner; the flow about 8 CPU minutes; a top-bench variant about 20 CPU minutes; the
-delay-line rules deck 110 to 150 s a corner; the pi_quad interp bench about 20 s a run. The full
-CI run is timed below.
+CPU time, one thread: every deck and command bench prints its own CPU seconds last (`cpu_s`),
+and the CI section gives each bench's total from the CI run. A top run takes 310 to 440 s
+(KLU, and the transient stops eight measured periods after lock), a mismatch sample about 31 s,
+the model bench 200 to 300 s a corner, the drift bench 220 to 530 s a run (tt at 0.5 GHz the
+longest, with four lock points), the taps bench 355 s, the noise bench about 75 s a corner, the
+delay-line rules deck about 95 s a corner, the fine bench about 22 s, the flow 314 s. A top-bench
+variant (a make target) still runs its whole window, and none was rerun with KLU.
 
 ## Tools and commands
 
@@ -132,6 +139,7 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item s
 | `make bench-model`, `make bench-drift`, `make drift-window` | the model bench at one corner; the drift bench; the recalibration window (records in `doc/`) |
 | `make -j7 variants` | the top bench's start-up and control variants at tt and 0.8 GHz (records in `doc/`) |
 | `make datasheet-plots RUN=...` | the datasheet's plots from a sign-off run of vicinal_quad |
+| `make ci-times` | each bench's CPU time in the last `signoff run` of every configuration |
 
 The configurations are `signoff/vicinal_quad.toml` (the whole circuit, every locked row),
 `signoff/pi_quad.toml` (the drawn core alone: DRC, LVS, extraction and its own phase-error row)
@@ -177,7 +185,7 @@ benches where named.
 | lock time over corners | 24.5 | 27.5 (tt, 0.8 GHz) | 30.5 | calibration clocks |
 | I/Q phase error after calibration, over corners | | 0.49 (tt, 0.8 GHz) | 3.74 | deg |
 | supply current at 0.8 GHz, tt (load flip-flops excluded) | | 2.72 | 3 | mA |
-| power-down current, ff, 1.98 V, 100 C | | 16.9 | 20 | uA |
+| power-down current, ff, 1.98 V, 100 C | | 17.7 | 20 | uA |
 | current with en high and the clock stopped, ff (no limit) | | 2190 | | uA |
 | fine delay Dt on the replica chain (ff, tt, ss; delay-line rules deck) | 40 | 51 | 75 | ps |
 | shortest and longest replica R(1, 0) at ss, R(4, 63) at ff_cold (rules deck) | | 591, 1064 | | ps |
@@ -212,22 +220,46 @@ benches where named.
 | `vq/` | phase, duty-cycle, current, search and noise measurements (pytest tests in `tests/`) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | bench and layout records, design review, design failures |
-| `tools/` | the block-bench runner, the logic bench's command, the model's fit and the plot scripts |
+| `tools/` | the block-bench runner, the logic bench's command, the model's fit, the plot scripts and the CPU-time report |
 
 ## CI
 
-`.ci/run` in a clean clone runs `make test`: the build, the pytest tests, then `signoff run` on
-`signoff/crossings.toml`, `signoff/pi_quad.toml` and `signoff/vicinal_quad.toml` side by side,
-each with its own log, printed in turn at the end. One run on this machine (8 cores, commit
-f105e7a, empty HOME, nothing beside the clone, so the lock check was not applicable there) took
-5669 s of wall time (94 minutes, against the 30 minutes aimed at) and 445 CPU minutes, and
-exited 0: 148 pytest tests passed, crossings ended SIGNOFF OPEN (the step row at ff_rc_high,
-listed), pi_quad SIGNOFF PASS, vicinal_quad SIGNOFF OPEN (drift_supply_phase_error, listed;
-its three planted faults caught, 1453 s). The long poles are the eight top runs (about 1100 to
-1300 CPU s each), the drift runs (the one at tt and 0.5 GHz about 1750 s, started late) and the
-planted model fault, which reruns the model bench at three corners after the rows. On a 2-core
-machine the 445 CPU minutes alone would take about 223 minutes, beyond CI's 120 minutes: CI must
-get shorter (the top bench first, then the drift and model benches) before the project can move
-to such a machine. The commit after f105e7a changes documents, the datasheet's plots, the
-project's own keys of `signoff/pending` and, in the variants bench (no row reads it), the event
-of variants 6 and 7; it was not rerun through the whole CI.
+`.ci/run` in a clean clone installs what the project uses and runs `make test`: the build, the
+pytest tests, then `signoff run` on `signoff/crossings.toml`, `signoff/pi_quad.toml` and
+`signoff/vicinal_quad.toml` side by side, each with its own log, printed in turn at the end with
+`signoff/pending`. The nominal machine has two cores and CI stops at 120 minutes, so a run is
+budgeted at 180 CPU minutes, split by bench.
+
+`taskset -c 0,1 bash .ci/run` in a clean clone of commit 244dbde (empty HOME, CI=true, the
+locked limits beside the clone) exited 0 after 71.2 minutes of wall time and 141.4 CPU minutes:
+179 pytest tests passed, crossings ended SIGNOFF OPEN (the step row at ff_rc_high, listed),
+pi_quad SIGNOFF PASS, vicinal_quad SIGNOFF OPEN (drift_supply_phase_error, listed), with all four
+planted faults caught. The commit after it changes documents, the datasheet's plots (from that
+run), the project's own rows of `signoff/pending`, and `tools/ci_times.py` with its test (it
+now skips signoff's own log of a fault's rerun, which is no bench run); pytest passed on it, and
+it was not rerun through the whole CI. Each bench's CPU time in that run
+(`make ci-times` in the clone) against its budget and the run of f105e7a, which took 94 minutes
+and 445 CPU minutes on eight cores:
+
+| bench | runs | f105e7a (CPU min) | budget (CPU min) | 244dbde (CPU min) |
+|---|---|---|---|---|
+| top | 7 | 140 | 75 | 43.6 |
+| mismatch | 30 | 73 | 20 | 15.7 |
+| drift | 6 | about 100 | 30 | 35.3 (over, in `signoff/pending`) |
+| model | 3 | 37 | 12 | 12.4 (over, in `signoff/pending`) |
+| planted faults | 4 | 40 | 5 | 2.4, and the layout fault's LVS (18 s of wall time) |
+| taps | 1 | 55 for these together | 38 for these together | 5.9 |
+| noise | 3 | | | 3.9 |
+| delay-line rules (crossings) | 8 | | | 12.7 |
+| interp (pi_quad) | 6 | | | 0.9 |
+| pwrdn | 2 | | | 1.2 |
+| logic | 1 | | | 0.0 |
+| flow | 1 | | | 5.2 |
+| fine | 3 | | | 1.1 |
+| all benches | | 445 | 180 | 140.4 |
+
+The build, pytest, DRC, LVS and extraction take the other minute. The top bench gained most from
+stopping eight measured periods after lock and from ngspice's KLU solver; the drift and model
+benches run their trim searches on the delay line alone, and the DF2 fault is judged on the fine
+bench. `doc/ci_time.md` shows each change against the old bench on the same netlist and every
+row's figure in both CI runs.

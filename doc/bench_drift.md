@@ -14,19 +14,25 @@ runs in ngspice on one thread in $SIGNOFF_DIR. The deck holds quad_core with the
 off (pd_en low), the tap and code bits driven from parameters, the same input clock and loads as
 the top bench, and every source at the parameter `supply`.
 
-One ngspice session covers one pair of ends (cold and hot, or low and high supply):
+A run has two ngspice sessions. The first holds every search of the run (cold and hot, and at
+tt also low and high supply), the second every path:
 
 1. At each end the search of cal_fsm runs on the measured residue D - N0. Taps 4, 3 and 2 are
    tested at code 0 going shorter while D is late, then the taps bench's binary search sets the
-   code on the chosen tap (six periods a trial, N0 probed 2.5 periods before the end), and the
-   tested code with the smallest |D - N0| is kept.
+   code on the chosen tap, and the tested code with the smallest |D - N0| is kept. The searches
+   run on quad_line (`vq/decks.py`), which is quad_core without the detector and its divider but
+   with the detector's input gating, built at run time from quad_core's own netlist, so it carries
+   every load the line sees in place. A trial reads the first N0 edge after 3.5 periods and stops
+   one period later. On the same netlist every trial's residue agreed with the whole core's to
+   0.001 ps, and every code was the same (CI time record).
 2. The path runs at each end with its own code (cases at_cold, at_hot, at_low, at_high). The
    held code must be calibrated there (|D - N0| below half of B - A), or the bench fails.
 3. The path runs at each end with the other end's tap and code held (temp_up: found at -20 C,
    run at 100 C; temp_down: the reverse; supply_up: found at 1.62 V, run at 1.98 V;
    supply_down: the reverse).
 
-Paths are ten periods long and measured over the last six. Temperature cases run at the
+Paths run on the whole quad_core with the codes found written in, six periods long and measured
+over the last two (ten and six before; the figures moved by at most 0.02 deg and 0.022 %). Temperature cases run at the
 corner's process and supply. At tt the supply cases run at 27 C.
 
 A `reset` restores the deck's own `.temp`, so every transient is preceded by `alterparam supply`

@@ -61,8 +61,11 @@ and the parents copied once at the start, and runs in its own folder under $SIGN
   detector's pins.
 - model: `tools/fit_model.py` turns the figures into the parameters, and Icarus runs
   vq_model_top with cal_fsm.
-- path: quad_core at the model's tap and code with the detector gated off, ten periods, the
-  last six measured, as in the taps bench.
+- path: quad_core at the model's tap and code with the detector gated off, seven periods, the
+  last three measured (ten periods before; the path's phase error moved by at most 0.004 deg).
+
+The line sweep runs on quad_line, the delay line with every load it sees in quad_core (drift
+bench record), which gave the same figures as the whole core to 0.001 ps.
 
 It prints err_deg = |model_phase_err_deg - path_phase_err_deg| for the locked row
 model_agreement, the model's figures (model_*), the path's (path_*), dt_ps and dtp_ps (Dt and
@@ -155,6 +158,10 @@ code 0) the model gives -0.623 deg with the third attempt's parameters. A manual
 apart.
 
 ## Planted fault
+
+The fault below is judged in CI by the fine bench's row fine_mismatch (`benches/fine.sp`), which
+runs the line in place for four periods at tap 3, code 5 in about 25 CPU s a corner, where this
+bench takes several minutes. The row model_fine_mismatch stays on this bench with the same limit.
 
 `tests/faults/df2_without_dummy_loads.patch` removes the copies of DT2's stage input and of
 the interpolators' inputs that load D and Db in quad_core. The model bench runs the delay line

@@ -12,9 +12,12 @@ ngspice on one thread in $SIGNOFF_DIR/tapN. The deck holds quad_core with the ta
 detector gated off (pd_en low), the code bits driven from parameters, and the same input clock
 and loads as the top bench (four flip-flop clock pins as one m = 4 instance and 20 fF on each
 output). In that one session a binary search sets the code. It clears bits from the top and
-keeps a bit set while D rises before N0, like cal_fsm, but it reads D - N0 from the waveform
-(six periods a trial, the N0 edge 2.5 periods before the end). The bench keeps the tested code
-with the smallest |D - N0|, runs twelve periods at that code and measures the last eight.
+keeps a bit set while D rises before N0, like cal_fsm, but it reads D - N0 from the waveform:
+a trial reads the first N0 edge after 3.5 periods and stops one period later, which is as far as
+D can lie from it. The bench keeps the tested code with the smallest |D - N0|, runs eight periods
+at that code and measures the last four. On the same netlist at tt every trial residue and trim
+code matched the older six-period trials and twelve-period path, and the figures moved by at
+most 0.004 deg and 0.002 %.
 
 The I/Q error does not depend on the code, only on which edges the tap passes (architecture,
 section 1), so the tap only has to reach T/2 somewhere in the band. Taps 1 to 3 run at 0.8 GHz.
@@ -28,7 +31,7 @@ gives.
 
 | figure | meaning |
 |---|---|
-| phase_err_deg_tapN | worst \|ck90 - ck0 - T/4\| over eight periods, tap N forced |
+| phase_err_deg_tapN | worst \|ck90 - ck0 - T/4\| over four periods, tap N forced |
 | duty_i_pct_tapN, duty_q_pct_tapN | duty cycle of ck0 and ck90 |
 | trim_code_tapN, residue_ratio_tapN | the trimmed code and \|D - N0\| over half of B - A there |
 | fclk_ghz_tapN | the clock at which tap N runs |

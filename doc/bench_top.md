@@ -3,8 +3,9 @@
 The top bench runs the whole macro with the calibration logic. A 50 % differential clock from
 PWL sources (100 ps edges, 200 ohm and 30 fF at each pin) drives vicinal_quad, rst_n is
 released at 5 ns, cal_fsm searches on a 200 MHz cal_clk through d_cosim (Icarus), and the
-transient ends ten clock periods after the 32nd calibration clock. `vq.measure top` then takes
-the figures from the periods after cal_done. Every figure here comes from the transistor-level
+transient ends ten clock periods and 1 ns after cal_done rises (`stop when` in the control block),
+or ten periods after the 32nd calibration clock when it never does. `vq.measure top` then takes
+the figures from the periods after cal_done, two settling and eight measured. Every figure here comes from the transistor-level
 schematic (xschem leaves, hand-written SPICE parents, estimated wire loads), run by
 `signoff sim signoff/vicinal_quad.toml top` under signoff's own .spiceinit. No layout is in
 these runs.
@@ -20,6 +21,12 @@ these runs.
 | lock_tap, lock_code | the search's result, tap 1 to 4 and code 0 to 63 |
 
 ## Simulator settings
+
+The deck uses ngspice's KLU solver (`.options klu`). With KLU and the stop at lock, a top run
+took 310 to 440 CPU s in the two-core CI run of 244dbde, against 1100 to 1300 s before, with
+every figure within 0.004 deg, 0.006 % and the same lock codes (CI time record). The earlier
+end alone cuts 13 to 21 % of the simulated time; before it, 26 to 40 periods were measured after
+lock.
 
 ngspice cuts the truncation tolerance (trtol) to 1 for the whole circuit as soon as an XSPICE
 device is present. The control block sets `xtrtol=7` before `tran`, which restores the default

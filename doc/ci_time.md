@@ -74,4 +74,57 @@ current).
 
 ## The CI run
 
-CIRUN
+`taskset -c 0,1 bash .ci/run` in a clean clone of commit 244dbde, with an empty HOME, CI=true
+and a copy of the locked limits beside the clone, exited 0 after 71.2 minutes of wall time and
+141.4 CPU minutes (8485 s of user and system time, from GNU time around the whole run). crossings
+ended SIGNOFF OPEN on its listed step row, pi_quad SIGNOFF PASS, and vicinal_quad SIGNOFF OPEN on
+drift_supply_phase_error alone, with its three planted faults caught (90 s) and pi_quad's layout
+fault caught by LVS (18 s): the same verdicts as the run of f105e7a. `make ci-times` in that
+clone gave each bench's CPU time:
+
+| bench | runs | f105e7a (CPU min) | budget | this run (CPU min) |
+|---|---|---|---|---|
+| top | 7 | 140 | 75 | 43.6 |
+| mismatch | 30 | 73 | 20 | 15.7 |
+| drift | 6 | about 100 | 30 | 35.3, over |
+| model | 3 | 37 | 12 | 12.4, over |
+| planted faults | 3 simulated, 1 LVS | 40 | 5 | 2.4 and the LVS |
+| taps, noise, delay-line rules, interp, pwrdn, logic, flow, fine | 1, 3, 8, 6, 2, 1, 1, 3 | 55 | 38 | 5.9, 3.9, 12.7, 0.9, 1.2, 0.0, 5.2, 1.1: 30.9 |
+| all simulations | | 445 | 180 | 140.4 |
+
+The build, pytest, DRC, LVS and extraction take the other minute. Drift and model miss their own
+budgets by 5.3 and 0.4 minutes while the whole run keeps 39 minutes in hand, so both stand in
+`signoff/pending` under keys of the project's own. Two thirds of drift's time is its searches
+(four lock points at tt, two elsewhere, up to nine trials each); the levers left there change
+figures, since a probe before 3.5 periods moves residues by 0.1 to 0.3 ps where two trials at tt,
+0.8 GHz and 100 C lie 0.008 ps apart, and five-period paths move the temperature row at ff,
+0.8 GHz (3.9901 deg against 4) by up to 0.028 deg. The same drift run at ff, 0.8 GHz took 147 CPU
+s alone under `signoff sim` and 248 s in CI, where it shared two cores with other runs.
+
+Every row's figure of this run against the run of f105e7a (the README's figures of that run):
+
+| row | f105e7a | this run |
+|---|---|---|
+| function_tt, function, lock_valid | 1 at every corner | 1 at every corner |
+| phase_error (tt, ss, ff at 0.5 / 0.8 GHz) | 1.89 / 0.49, 0.28 / 0.20, 3.02 / 3.74 deg | 1.8852 / 0.4872, 0.2791 / 0.1997, 3.0155 / 3.7433 deg |
+| duty_i | 50.24 / 50.49, 50.16 / 50.35, 50.27 / 50.24 % | 50.245 / 50.494, 50.162 / 50.349, 50.271 / 50.245 % |
+| duty_q | 48.81 / 49.76, 49.97 / 49.95, 48.16 / 47.48 % | 48.813 / 49.765, 49.968 / 49.951, 48.159 / 47.474 % |
+| lock_cycles | 24.5 / 27.5, 27.5 / 30.5, 24.5 / 24.5 | 24.54 / 27.54, 27.54 / 30.54, 24.53 / 24.53 |
+| lock tap, code (printed) | 4, 18 / 3, 5; 3, 9 / 1, 0; 4, 51 / 4, 12 | the same |
+| idd | 2.72 mA | 2.720 mA |
+| ipd | 16.9 uA | 17.68 uA (the window ends before en's edge now) |
+| sigma, sigma_stretch | 0.83 deg | 0.812 deg |
+| model_agreement | 0.61, 0.26, 0.02 deg | 0.6058, 0.2646, 0.0225 deg |
+| phase_noise (stretch) | -150.8, -155.9, -148.3 dBc/Hz | the same |
+| logic_bench, logic_reset | 0, 0 | 0, 0 |
+| flow_violations, flow_setup, flow_hold | 0, 0.023 ns, 0.098 ns | 0, 0.0231 ns, 0.0979 ns |
+| held_residue | 0.014 to 0.277 | 0.010 to 0.296 |
+| taps_* (phase error, taps 1 to 4) | 0.72, 1.97, 0.54, 2.07 deg; duty 48.56 to 50.63 % | 0.718, 1.972, 0.536, 2.073 deg; 48.556 to 50.626 % |
+| function_ss_tap2, phase_error_ss_tap2 | 1; 0.31 deg (tap 2, code 2) | 1; 0.3107 deg (tap 2, code 2) |
+| drift_temp_phase_error, drift_temp_duty_i, drift_temp_duty_q | 3.99 deg; 50.76 %; 47.34 % | 3.9901 deg; 50.756 %; 47.343 % |
+| drift_supply_phase_error (pending) | 15.55 / 21.43 deg | 15.544 / 21.43 deg |
+| drift_supply_duty_i, drift_supply_duty_q | 50.07 to 50.68 % | 50.357 to 50.671 %; 49.894 at tt, 0.8 GHz, see above |
+| model_fine_mismatch | -4.50, -5.64, -5.27 ps | -4.503, -5.638, -5.268 ps |
+| fine_mismatch (new) | | -4.679, -4.749, -3.829 ps |
+| crossings (reach_short at ss, reach_long at ff_cold, step at ff_rc_high, power_tap) | 591 ps, 1064 ps, 1.06 (pending), 555 ps | 590.7 ps, 1063.1 ps, 1.0636 (pending), 555.5 ps |
+| pi_quad phase_error | 0.0017 deg at most | 0.00173 deg at most |

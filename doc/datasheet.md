@@ -116,11 +116,11 @@ sky130_fd_sc_hd__dfxtp_1 clock pins and 20 fF. Min and max are over tt (1.8 V, 2
 | I/Q phase error after calibration | | 0.49 | 3.74 | deg | CI top bench, transistors (max ff, 0.8 GHz) |
 | duty cycle ck0 | 50.16 | 50.49 | 50.49 | % | CI top bench, transistors |
 | duty cycle ck90 | 47.48 | 49.76 | 49.97 | % | CI top bench, transistors (min ff, 0.8 GHz) |
-| I/Q phase-error sigma, tt, 0.8 GHz | | 0.83 | | deg | CI mismatch bench, 30 samples, transistors |
+| I/Q phase-error sigma, tt, 0.8 GHz | | 0.81 | | deg | CI mismatch bench, 30 samples, transistors |
 | lock time | 24.5 | 27.5 | 30.5 | cal_clk cycles | CI top bench, transistors |
 | supply current, tt, 0.8 GHz (load flip-flops excluded) | | 2.72 | | mA | CI top bench, transistors |
 | supply current over corners (0.5 to 0.8 GHz) | 1.68 | | 3.87 | mA | CI top bench, transistors (max ff, 0.8 GHz) |
-| power-down current, ff, 1.98 V, 100 C, clock stopped high or low | | 16.9 | | uA | CI pwrdn bench, transistors |
+| power-down current, ff, 1.98 V, 100 C, clock stopped high or low | | 17.7 | | uA | CI pwrdn bench, transistors |
 | current with en high and the clock stopped, ff | | 2190 | | uA | CI pwrdn bench, transistors |
 | calibration logic power while searching, 200 MHz | | 1.09 (slow corner) | 1.57 (fast corner) | mW | flow report (OpenROAD, routed, OpenSTA default activity), not in the supply current above |
 | phase-noise floor at 100 MHz offset, 0.8 GHz | | -150.8 (tt) | -148.3 (ff) | dBc/Hz | noise bench, estimate from .noise (below) |
@@ -142,7 +142,9 @@ Each tap was also forced at tt with a trimmed code (CI taps bench, transistors):
 ![phase error and duty cycle over corners](datasheet_corners.png)
 
 The datasheet's plots are made by `tools/plot_datasheet.py` (`make datasheet-plots`) from the
-figures and waveforms of the CI run of commit f105e7a.
+figures and waveforms of the two-core CI run of commit 244dbde. The electrical figures above
+come from the same run and agree with those of the run of f105e7a to the digits shown, except
+the sigma (0.83 deg before) and the power-down current (16.9 uA before, read through en's edge).
 
 ## Calibration
 
@@ -235,9 +237,9 @@ clock distribution must deliver that, or its error adds to the figures above.
 ## Mismatch
 
 Thirty fixed-seed mismatch samples at tt and 0.8 GHz (CI mismatch bench, transistors) give a
-phase-error sigma of 0.83 deg, the signal path with the code held at the top bench's lock plus
+phase-error sigma of 0.81 deg, the signal path with the code held at the top bench's lock plus
 the detector's timing offset found by bisection, added per sample. The held code stays within
-0.28 of half the fine delay from N0 in every sample.
+0.30 of half the fine delay from N0 in every sample.
 
 ## Phase noise
 
@@ -266,6 +268,6 @@ DRC (KLayout and Magic) is clean and LVS matches. The rest of the macro is not d
 | 0.5 to 0.8 GHz instead of 2 GHz | 1.8 V inverters interpolate with one fixed edge rate only where the input spacing stays within the edge; the range is set by what they can interpolate without driving against each other |
 | 1.8 V devices in SKY130 instead of 28 nm core devices | the kit and the supply of the target SoC |
 | capacitor banks of cap_mim_m3_1 | a switched MIM bank gives a capacitance that does not depend on the node's voltage, and the unit's spread is a known corner (1.98 to 3.46 fF) |
-| disable switches in the interpolators | with the clock stopped and en low no branch drives against another, so power-down draws 16.9 uA at ff |
+| disable switches in the interpolators | with the clock stopped and en low no branch drives against another, so power-down draws 17.7 uA at ff |
 | a fourth stage and tap | the MIM spread makes a tap's span 3.3 times wider at ss than at ff, so three taps cannot reach from 0.5 GHz at ff to 0.8 GHz at ss without the first trial passing a whole period |
 | a clock monitor, recalibration, override and read-back | the search must not start on a missing clock, and a tester must be able to set and read the code |
