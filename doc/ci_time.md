@@ -79,7 +79,9 @@ and a copy of the locked limits beside the clone, exited 0 after 71.2 minutes of
 141.4 CPU minutes (8485 s of user and system time, from GNU time around the whole run). crossings
 ended SIGNOFF OPEN on its listed step row, pi_quad SIGNOFF PASS, and vicinal_quad SIGNOFF OPEN on
 drift_supply_phase_error alone, with its three planted faults caught (90 s) and pi_quad's layout
-fault caught by LVS (18 s): the same verdicts as the run of f105e7a. `make ci-times` in that
+fault caught by LVS (18 s): the same verdicts as the run of f105e7a. Its figures come from
+transistors with the logic in d_cosim, pi_quad from its C-only extraction and every other block
+from its schematic. `make ci-times` in that
 clone gave each bench's CPU time:
 
 | bench | runs | f105e7a (CPU min) | budget | this run (CPU min) |
@@ -128,3 +130,11 @@ Every row's figure of this run against the run of f105e7a (the README's figures 
 | fine_mismatch (new) | | -4.679, -4.749, -3.829 ps |
 | crossings (reach_short at ss, reach_long at ff_cold, step at ff_rc_high, power_tap) | 591 ps, 1064 ps, 1.06 (pending), 555 ps | 590.7 ps, 1063.1 ps, 1.0636 (pending), 555.5 ps |
 | pi_quad phase_error | 0.0017 deg at most | 0.00173 deg at most |
+
+The top bench's waveforms of this run were read at every corner and frequency after lock. The four
+outputs swing rail to rail (-0.06 to 1.70 V at ss, to 2.04 V at ff) with one rise and one fall a
+period and no extra crossing. The interpolators' mix nodes switch in 48 to 97 ps (20 to 80 %),
+with no plateau of contention. The detector's outputs sit between 20 and 80 % of the supply for
+less than 1 % of the run, on their own transitions, so the latches resolve. At ss, 0.8 GHz the
+last trial (tap 1, code 0, residue 7.5 ps) reads neither early nor late, the tie named in
+`signoff/pending` under reach_in_place.
