@@ -58,7 +58,7 @@ bench-drift: all
 	signoff sim signoff/vicinal_quad.toml drift --corner $(CORNER) --at fclk=$(FCLK) -j 1 \
 	  --out build/runs/drift_$(CORNER)_$(FCLK)
 
-# recalibration window: code found at 27 C (and 1.8 V at tt), path at steps of temperature and
+# recalibration window: code found at 27 C and the corner's supply, path at steps of temperature and
 # supply around it; records in doc/bench_drift.md. signoff sim exits 1 here because the window
 # prints none of the rows' figures, so success is the bench's own last line in its log.
 DRIFT_FCLKS ?= 500e6 800e6
@@ -67,7 +67,7 @@ drift-window: all
 	  out=build/runs/drift_window_$(CORNER)_$$fclk; \
 	  DRIFT_WINDOW=1 signoff sim signoff/vicinal_quad.toml drift --corner $(CORNER) --at fclk=$$fclk -j 1 \
 	    --out $$out; \
-	  grep -q '^cpu_s_window = ' $$out/spec/drift/*/command.log || exit 1; \
+	  grep -q '^cpu_s = ' $$out/spec/drift/*/command.log || exit 1; \
 	done
 
 # block runs, fitted model, cal_fsm against the model, and the transistor path at its code
@@ -104,6 +104,14 @@ RUN ?= build/signoff/vicinal_quad
 .PHONY: datasheet-plots
 datasheet-plots:
 	$(PYTHON) tools/plot_datasheet.py $(RUN) doc
+
+# supply sensitivity of the replica R by element, CORNER=tt by default (record in
+# doc/bench_dly_tune.md)
+.PHONY: supply-breakdown
+supply-breakdown: netlist
+	@mkdir -p build/supply_breakdown/$(CORNER)
+	set -o pipefail; $(PYTHON) tools/supply_breakdown.py --corner $(CORNER) \
+	  --out build/supply_breakdown/$(CORNER) | tee build/supply_breakdown/$(CORNER)/figures.log
 
 # block benches (records in doc/, not sign-off rows); CORNER=tt by default
 bench-inbuf: netlist

@@ -19,7 +19,11 @@ from vq.decks import snapshot_parents  # noqa: E402
 
 COLD, HOT = -20.0, 100.0
 LOW, HIGH = 1.62, 1.98
-NOMINAL_TEMP = 27.0
+NOMINAL_SUPPLY, NOMINAL_TEMP = 1.8, 27.0
+
+# supply window at tt: the code found at 1.8 V held 5 % below and above; at ss and ff (make
+# drift-window) the step toward the other end of the range
+WINDOW_STEP = 0.09
 
 # A trial reads the first N0 edge after PROBE_PERIODS, once the line has reached its periodic
 # state, and D's first rise from half a period before it, so it stops one period after the
@@ -313,27 +317,31 @@ def session(title, fclk, locks, paths, work):
 
 def drift_cases(process, supply, temp, fclk, work):
     """The temperature cases at the corner's supply, and at tt the supply cases at its
-    temperature, all searches in one session and all paths in another. Returns (figures by
-    case, CPU seconds by session)."""
+    temperature and the window around 1.8 V, all searches in one session and all paths in
+    another. Returns (figures by case, CPU seconds by session)."""
     cold, hot = Point("cold", supply, COLD), Point("hot", supply, HOT)
     locks = [cold, hot]
     paths = [("temp_up", cold, hot), ("temp_down", hot, cold)]
     if process == "tt":
         low, high = Point("low", LOW, temp), Point("high", HIGH, temp)
-        locks += [low, high]
+        nominal = Point("nominal", NOMINAL_SUPPLY, temp)
+        locks += [low, high, nominal]
         paths += [("supply_up", low, high), ("supply_down", high, low)]
+        paths += [("window_down", nominal, Point("window_low", NOMINAL_SUPPLY - WINDOW_STEP, temp)),
+                  ("window_up", nominal, Point("window_high", NOMINAL_SUPPLY + WINDOW_STEP, temp))]
     return session("code held over temperature and supply", fclk, locks, paths, work)
 
 
 def window_cases(process, supply, fclk, work):
-    """Lock at the nominal point, then the path at steps of supply (tt) and temperature."""
+    """Lock at the nominal point, then the path at steps of supply and temperature: at tt both
+    ways, at ss up and at ff down by the window step."""
     nominal = Point("nominal", supply, NOMINAL_TEMP)
     paths = [(f"temp_{temp_name(temp)}", nominal, Point(f"t{temp_name(temp)}", supply, temp))
              for temp in WINDOW_TEMPS]
-    if process == "tt":
-        paths += [(f"supply_{step_name(step)}", nominal,
-                   Point(f"v{step_name(step)}", round(supply + step, 3), NOMINAL_TEMP))
-                  for step in WINDOW_SUPPLY_STEPS]
+    steps = {"tt": WINDOW_SUPPLY_STEPS, "ss": (WINDOW_STEP,), "ff": (-WINDOW_STEP,)}[process]
+    paths += [(f"supply_{step_name(step)}", nominal,
+               Point(f"v{step_name(step)}", round(supply + step, 3), NOMINAL_TEMP))
+              for step in steps]
     return session("window around the nominal lock", fclk, [nominal], paths, work)
 
 
@@ -355,14 +363,15 @@ def report(results, cpu):
     lines = []
     for case, figures in results.items():
         lines += [f"{name}_{case} = {figures[name]:.5g}" for name in FIGURES]
-    for group in ("temp", "supply"):
+    for group in ("temp", "supply", "window"):
         cases = [figures for case, figures in results.items()
                  if case in (f"{group}_up", f"{group}_down")]
         if not cases:
             continue
-        lines.append(f"{group}_phase_err_deg = {worst_phase([c['phase_err_deg'] for c in cases]):.5g}")
-        lines.append(f"{group}_duty_i_pct = {worst_duty([c['duty_i_pct'] for c in cases]):.5g}")
-        lines.append(f"{group}_duty_q_pct = {worst_duty([c['duty_q_pct'] for c in cases]):.5g}")
+        prefix = "supply_window" if group == "window" else group
+        lines.append(f"{prefix}_phase_err_deg = {worst_phase([c['phase_err_deg'] for c in cases]):.5g}")
+        lines.append(f"{prefix}_duty_i_pct = {worst_duty([c['duty_i_pct'] for c in cases]):.5g}")
+        lines.append(f"{prefix}_duty_q_pct = {worst_duty([c['duty_q_pct'] for c in cases]):.5g}")
     lines += [f"cpu_s_{name} = {seconds:.1f}" for name, seconds in cpu.items()]
     return lines
 

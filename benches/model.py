@@ -51,28 +51,6 @@ PATH_PERIODS = 7
 PATH_SETTLE = 4
 
 
-def clock_sources(vdd, long_first=False):
-    """The top bench's input clock: 50 % duty, 100 ps edges, 200 ohm and 30 fF at each pin.
-    long_first holds the first high phase for a whole period: from the operating point the first
-    edge runs slow (190 ps on DT1 at ss, tap 4), and the narrow first pulse that this leaves
-    was lost in DT2, which shifted the count of every later edge."""
-    if long_first:
-        return f"""vclkp clk_p_src 0 pwl(0 0 {{edge}} {vdd} {{period}} {vdd} {{period+edge}} 0
-+ {{1.5*period}} 0 {{1.5*period+edge}} {vdd} {{2*period}} {vdd} {{2*period+edge}} 0 {{2.5*period}} 0) r={{1.5*period}}
-vclkn clk_n_src 0 pwl(0 {vdd} {{edge}} 0 {{period}} 0 {{period+edge}} {vdd}
-+ {{1.5*period}} {vdd} {{1.5*period+edge}} 0 {{2*period}} 0 {{2*period+edge}} {vdd} {{2.5*period}} {vdd}) r={{1.5*period}}
-rclkp clk_p_src clk_p 200
-rclkn clk_n_src clk_n 200
-cclkp clk_p 0 30f
-cclkn clk_n 0 30f"""
-    return f"""vclkp clk_p_src 0 pwl(0 0 {{edge}} {vdd} {{period/2}} {vdd} {{period/2+edge}} 0 {{period}} 0) r=0
-vclkn clk_n_src 0 pwl(0 {vdd} {{edge}} 0 {{period/2}} 0 {{period/2+edge}} {vdd} {{period}} {vdd}) r=0
-rclkp clk_p_src clk_p 200
-rclkn clk_n_src clk_n 200
-cclkp clk_p 0 30f
-cclkn clk_n 0 30f"""
-
-
 def core_lines(vdd, long_first=False, line=None):
     """quad_core with tap and code from parameters t1..t4 and c0..c5, detector gated off; given
     line (the text of quad_line), the delay line with the loads that it sees there."""
@@ -92,7 +70,7 @@ ven en 0 {vdd}
 vpd pd_en 0 0
 {taps}
 {caps}
-{clock_sources(vdd, long_first)}
+{decks.clock_sources(vdd, long_first)}
 {dut}
 {decks.LOADS}"""
 
@@ -305,8 +283,8 @@ vs_cb s_cb 0 pwl({pwl_train(c, vdd, False, edge)})
 * N0 and P0: input buffer, loaded as in quad_core by DT1's first stages, the Q interpolators'
 * N0 and P0 inputs, the divider's flip-flops and the wire
 xinbuf clk_p clk_n en p0 n0 avdd 0 inbuf
-xdt1_p p0 dt1_p 0 0 0 0 0 0 avdd 0 dly_stage
-xdt1_n n0 dt1_n 0 0 0 0 0 0 avdd 0 dly_stage
+xdt1_p p0 dt1_p 0 0 0 0 0 0 avdd avdd 0 dly_stage
+xdt1_n n0 dt1_n 0 0 0 0 0 0 avdd avdd 0 dly_stage
 xck90 c n0 en ck90 avdd 0 pi
 xck270 cb p0 en ck270 avdd 0 pi
 xl90 ck90 vload ck_load
@@ -320,10 +298,10 @@ cw_n0 n0 0 6f
 * loaded by the next stage's input
 xdrive_c s_c c_in vdrive 0 pd_driver
 xdrive_cb s_cb cb_in vdrive 0 pd_driver
-xsp1 c_in p1 0 0 0 0 0 0 avdd 0 dly_stage
-xsn1 cb_in n1 0 0 0 0 0 0 avdd 0 dly_stage
-xsp2 p1 p2 0 0 0 0 0 0 avdd 0 dly_stage
-xsn2 n1 n2 0 0 0 0 0 0 avdd 0 dly_stage
+xsp1 c_in p1 0 0 0 0 0 0 avdd avdd 0 dly_stage
+xsn1 cb_in n1 0 0 0 0 0 0 avdd avdd 0 dly_stage
+xsp2 p1 p2 0 0 0 0 0 0 avdd avdd 0 dly_stage
+xsn2 n1 n2 0 0 0 0 0 0 avdd avdd 0 dly_stage
 xmuxp p1 0 0 0 0 0 0 avdd c avdd 0 tap_mux
 xmuxn n1 0 0 0 0 0 0 avdd cb avdd 0 tap_mux
 cw_c c 0 4f
@@ -331,8 +309,8 @@ cw_cb cb 0 4f
 
 * D and Db: DF2 with the dummy loads and wire of quad_core
 xdf2 c cb en db d avdd 0 dly_fine
-xstage_dummy_p d stage_dummy_p 0 0 0 0 0 0 avdd 0 dly_stage
-xstage_dummy_n db stage_dummy_n 0 0 0 0 0 0 avdd 0 dly_stage
+xstage_dummy_p d stage_dummy_p 0 0 0 0 0 0 avdd avdd 0 dly_stage
+xstage_dummy_n db stage_dummy_n 0 0 0 0 0 0 avdd avdd 0 dly_stage
 xpi_dummy_p 0 d 0 pi_dummy_p avdd 0 pi
 xpi_dummy_n 0 db 0 pi_dummy_n avdd 0 pi
 cw_d d 0 3f

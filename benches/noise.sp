@@ -39,7 +39,7 @@
 .csparam sweep_low={0.3 + 5m*floor((0.4*vdd - 0.3)/5m)}
 .csparam sweep_high={0.3 + 5m*ceil((0.6*vdd - 0.3)/5m)}
 
-* running circuit for the slew rates: code held at tap 3, code 0 (the typical lock at 0.8 GHz)
+* running circuit for the slew rates: code held at tap 3, code 2 (the typical lock at 0.8 GHz)
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 vload vload 0 {vdd}
@@ -53,7 +53,7 @@ vc5 cap5 0 0
 vc4 cap4 0 0
 vc3 cap3 0 0
 vc2 cap2 0 0
-vc1 cap1 0 0
+vc1 cap1 0 {vdd}
 vc0 cap0 0 0
 vclkp clk_p_src 0 pwl(0 0 {edge} {vdd} {period/2} {vdd} {period/2+edge} 0 {period} 0) r=0
 vclkn clk_n_src 0 pwl(0 {vdd} {edge} 0 {period/2} 0 {period/2+edge} {vdd} {period} {vdd}) r=0
@@ -79,12 +79,12 @@ xl270 ck270 vload ck_load
 * points come from self-biased copies (input tied to output) at the operating point
 vnin_fine nin_fine 0 dc 0.9 ac 1
 xn_fine nin_fine nin_fine 0 nout_fine nout_fine_b avdd 0 dly_fine
-xn_fine_load nout_fine nl_fine cap5 cap4 cap3 cap2 cap1 cap0 avdd 0 dly_stage
+xn_fine_load nout_fine nl_fine cap5 cap4 cap3 cap2 cap1 cap0 avdd avdd 0 dly_stage
 xt_fine trip_fine trip_fine_b 0 trip_fine trip_fine_b avdd 0 dly_fine
 vnin_stage nin_stage 0 dc 0.9 ac 1
-xn_stage nin_stage nout_stage cap5 cap4 cap3 cap2 cap1 cap0 avdd 0 dly_stage
-xn_stage_load nout_stage nl_stage cap5 cap4 cap3 cap2 cap1 cap0 avdd 0 dly_stage
-xt_stage trip_stage trip_stage cap5 cap4 cap3 cap2 cap1 cap0 avdd 0 dly_stage
+xn_stage nin_stage nout_stage cap5 cap4 cap3 cap2 cap1 cap0 avdd avdd 0 dly_stage
+xn_stage_load nout_stage nl_stage cap5 cap4 cap3 cap2 cap1 cap0 avdd avdd 0 dly_stage
+xt_stage trip_stage trip_stage cap5 cap4 cap3 cap2 cap1 cap0 avdd avdd 0 dly_stage
 vnin_tap nin_tap 0 dc 0.9 ac 1
 xn_tap nin_tap 0 0 0 0 0 0 avdd nout_tap avdd 0 tap_mux
 xn_tap_load nout_tap nout_tap avdd nl_tap nl_tap_b avdd 0 dly_fine
@@ -171,11 +171,11 @@ noise v(xn_pi.mix) vnin_pi dec 10 1e6 1e11 1
 set wr_singlescale
 set wr_vecnames
 setplot noise1
-wrdata spectrum_fine.txt onoise.m.xn_fine.xmpp.msky130_fd_pr__pfet_01v8 onoise.m.xn_fine.xmnp.msky130_fd_pr__nfet_01v8
+wrdata spectrum_fine.txt onoise.m.xn_fine.xmpp.msky130_fd_pr__pfet_01v8 onoise.m.xn_fine.xmnp.msky130_fd_pr__nfet_01v8_lvt
 setplot noise3
-wrdata spectrum_stage.txt onoise.m.xn_stage.xmp1.msky130_fd_pr__pfet_01v8 onoise.m.xn_stage.xmn1.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xmp2.msky130_fd_pr__pfet_01v8 onoise.m.xn_stage.xmn2.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms0.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms1.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms2.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms3.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms4.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms5.msky130_fd_pr__nfet_01v8
+wrdata spectrum_stage.txt onoise.m.xn_stage.xmp1.msky130_fd_pr__pfet_01v8 onoise.m.xn_stage.xmn1.msky130_fd_pr__nfet_01v8_lvt onoise.m.xn_stage.xmp2.msky130_fd_pr__pfet_01v8 onoise.m.xn_stage.xmn2.msky130_fd_pr__nfet_01v8_lvt onoise.m.xn_stage.xms0.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms1.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms2.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms3.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms4.msky130_fd_pr__nfet_01v8 onoise.m.xn_stage.xms5.msky130_fd_pr__nfet_01v8
 setplot noise5
-wrdata spectrum_tap.txt onoise.m.xn_tap.xmpo1.msky130_fd_pr__pfet_01v8 onoise.m.xn_tap.xmno1.msky130_fd_pr__nfet_01v8 onoise.m.xn_tap.xmpo2.msky130_fd_pr__pfet_01v8 onoise.m.xn_tap.xmno2.msky130_fd_pr__nfet_01v8
+wrdata spectrum_tap.txt onoise.m.xn_tap.xmpo1.msky130_fd_pr__pfet_01v8 onoise.m.xn_tap.xmno1.msky130_fd_pr__nfet_01v8_lvt onoise.m.xn_tap.xmpo2.msky130_fd_pr__pfet_01v8 onoise.m.xn_tap.xmno2.msky130_fd_pr__nfet_01v8_lvt
 setplot noise7
 wrdata spectrum_pi.txt onoise.m.xn_pi.xmpo.msky130_fd_pr__pfet_01v8 onoise.m.xn_pi.xmno.msky130_fd_pr__nfet_01v8
 setplot noise9

@@ -22,9 +22,9 @@ from vq import decks  # noqa: E402
 from vq.decks import CODE_BITS, includes, logged, search_lines, set_code_lines  # noqa: E402
 from vq.decks import snapshot_parents  # noqa: E402
 
-# Clock a tap (Hz). At tt R(4, 0) is near 690 ps, beyond T/2 = 625 ps at 0.8 GHz, so tap 4 runs
-# at 0.6 GHz (T/2 = 833 ps, between R(4, 0) and R(4, 63)).
-FCLK = {1: 800e6, 2: 800e6, 3: 800e6, 4: 600e6}
+# Clock a tap (Hz), with T/2 inside the tap's range at tt: tap 1 reaches about 600 ps, so it
+# runs at 0.9 GHz (T/2 = 556 ps), and tap 4 starts near 810 ps, so it runs at 0.5 GHz.
+FCLK = {1: 900e6, 2: 800e6, 3: 800e6, 4: 500e6}
 
 def tap_deck(tap, fclk, vdd, probe_periods=3.5, path_periods=8):
     """One session: a binary search of the code on D - N0, then the path at the best code.

@@ -248,9 +248,9 @@ Review of the second and third landings
 ---------------------------------------
 
 The third landing was read as netlists, records, layout and waveforms, and timed, and the revised
-plan went to one more reviewer. The rows below are the ones this revision answers; the delay-line
-findings of the same review (own-rail taps, reach in place, supply drift, resistors in the stage,
-bottom plates) and the drawn blocks are for the revisions that follow.
+plan went to one more reviewer. The first table holds the CI-time rows, answered in the fourth
+landing; the second the delay-line rows, answered in the fifth. The drawn blocks (RV15) are for
+the revisions that follow.
 
 .. list-table::
    :header-rows: 1
@@ -281,3 +281,73 @@ bottom plates) and the drawn blocks are for the revisions that follow.
        netlist (CI time record in ``doc/``).
      - The per-bench CPU table in the README and in the CI time record, from the two-core CI
        run of commit 244dbde.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - RV11
+     - serious
+     - Taps 2 and 4 read the other rail, so half the difference between inbuf's and DF1's
+       complementary-edge skews entered ck90 - ck0: 3.74 deg at ff, 0.8 GHz on tap 4.
+     - Every tap from its own rail. Taps 2 and 4 pass one more inversion inside the multiplexer,
+       a NAND with their select, the same in DT1 and DT2.
+     - The taps bench at tt, every tap forced and trimmed; the phase_error and duty rows of the
+       top bench at tt, ss and ff (schematic runs of this revision: 0.04 to 0.85 deg, duty
+       49.03 to 50.28 %).
+   * - RV12
+     - serious
+     - The rules deck's replica chain gave R(1, 0) = 591 ps at ss where the line in quad_core
+       gave 627 ps, so ss at 0.8 GHz locked inside the detector's tie zone.
+     - The rules deck runs quad_core itself and reads R on its inner nodes; R(1, 0) <= 580 ps at
+       ss, ss_hot and ss_rc_low; low-Vt pull-downs in the stage drivers, the multiplexer and the
+       fine delays' output stages bring it there with the bottom plates counted.
+     - ``signoff/crossings.toml`` (reach_short, reach_long, no_alias, span, step, overlap) at
+       every corner and crossing; the top bench at ss, 0.8 GHz (tap 1, code 4, residue 0.10 of
+       Dt/2 in the schematic run of this revision).
+   * - RV13
+     - serious
+     - A code found at 1.8 V held the limits only from -0.10 to +0.05 V at tt; d ln R / d ln V
+       about -1.9.
+     - A breakdown by element (stage drivers 51 to 69 %, multiplexers 5 to 49 %), then low-Vt
+       NMOS where it was largest: -1.60 and -1.64 at the tt lock points against -1.78 and
+       -2.02. The supply-window row drift_supply_window_phase_error at tt, +-0.09 V, both
+       frequencies; the window at ss and ff as a make target.
+     - ``make supply-breakdown`` (delay-line record); the drift bench's window rows; the
+       full-range row stays pending with its best figure.
+   * - RV16
+     - serious
+     - A series resistor that sets most of a stage's R moves R(1, 0) at ss past half a period
+       at 0.8 GHz and doubles the step.
+     - No resistor: R(1, 0) at ss is 579 ps in place against 580 ps, so the reach allows none.
+       Only res_high_po would be used if one were.
+     - reach_short at ss, ss_hot, ss_rc_low.
+   * - RV17
+     - serious
+     - A resistor-set step follows the resistor and MIM spread while Dt follows the transistors.
+     - No resistor sets any part of the step, so DF1, DF2 and inbuf's copy keep transistor
+       loads; their output NMOS take the same low-Vt device as the stage drivers, so Dt follows
+       the drivers.
+     - The step rule at every corner and crossing, met at ff_rc_high (0.83 of Dt/2) where it
+       missed at 1.06.
+   * - RV18
+     - serious
+     - Centring the Q spacing at lock breaks lock_valid and model_fine_mismatch.
+     - The lock point stays: DF2, its dummy loads and the detector are unchanged; the drift room
+       comes from the smaller supply sensitivity alone.
+     - lock_valid (code_valid) at tt, ss and ff; model_fine_mismatch and fine_mismatch.
+   * - RV19
+     - serious
+     - The kit's cap_mim_m3_1 is a bare capacitor, so the schematic never saw the bottom plates
+       (12 to 20 fF a stage node at code 0).
+     - 0.3 fF a unit on every bit's plate node (Magic's sky130A met3 coefficients) and 1.2 fF on
+       the tap-4 load, in the leaf schematics, so every bench sees them; the bottom plates face
+       the switches. They cost about 0.33 mA at tt, 0.8 GHz, which the gated NANDs and the
+       stage-4 header give back.
+     - Every bench; the rules deck in place. The extracted line replaces the estimate once the
+       line is drawn.

@@ -28,8 +28,8 @@ xload_b b pd_en avss avss avdd avdd load_b_n sky130_fd_sc_hd__nand2_4
 xload_b_inv load_b_n avss avss avdd avdd load_b_g sky130_fd_sc_hd__inv_8
 xload_bb bb pd_en avss avss avdd avdd load_bb_n sky130_fd_sc_hd__nand2_4
 xload_bb_inv load_bb_n avss avss avdd avdd load_bb_g sky130_fd_sc_hd__inv_8
-xstage_dummy_p d stage_dummy_p avss avss avss avss avss avss avdd avss dly_stage
-xstage_dummy_n db stage_dummy_n avss avss avss avss avss avss avdd avss dly_stage
+xstage_dummy_p d stage_dummy_p avss avss avss avss avss avss avdd avdd avss dly_stage
+xstage_dummy_n db stage_dummy_n avss avss avss avss avss avss avdd avdd avss dly_stage
 xpi_dummy_p avss d avss pi_dummy_p avdd avss pi
 xpi_dummy_n avss db avss pi_dummy_n avdd avss pi
 

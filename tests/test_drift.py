@@ -153,6 +153,8 @@ def test_report_worst_per_group():
         "temp_down": dict(base, phase_err_deg=2.5, duty_i_pct=49.0, duty_q_pct=51.0),
         "supply_up": dict(base, phase_err_deg=9.0, duty_i_pct=52.0, duty_q_pct=55.0),
         "supply_down": dict(base, phase_err_deg=3.0, duty_i_pct=47.5, duty_q_pct=49.0),
+        "window_down": dict(base, phase_err_deg=0.5, duty_i_pct=50.2, duty_q_pct=48.5),
+        "window_up": dict(base, phase_err_deg=1.5, duty_i_pct=49.6, duty_q_pct=50.8),
     }
     lines = drift.report(results, {"temp": 10.0})
     assert "temp_phase_err_deg = 2.5" in lines
@@ -161,6 +163,9 @@ def test_report_worst_per_group():
     assert "supply_phase_err_deg = 9" in lines
     assert "supply_duty_i_pct = 47.5" in lines
     assert "supply_duty_q_pct = 55" in lines
+    assert "supply_window_phase_err_deg = 1.5" in lines
+    assert "supply_window_duty_i_pct = 49.6" in lines
+    assert "supply_window_duty_q_pct = 48.5" in lines
     assert "phase_err_deg_temp_up = 1" in lines
 
 

@@ -123,6 +123,28 @@ def logged(log, name):
     return float(values[-1])
 
 
+def clock_sources(vdd, long_first=False):
+    """The top bench's input clock: 50 % duty, 100 ps edges, 200 ohm and 30 fF at each pin.
+    long_first holds the first high phase for a whole period: from the operating point the first
+    edge runs slow (190 ps on DT1 at ss, tap 4), and the narrow first pulse that this leaves
+    was lost in DT2, which shifted the count of every later edge."""
+    if long_first:
+        return f"""vclkp clk_p_src 0 pwl(0 0 {{edge}} {vdd} {{period}} {vdd} {{period+edge}} 0
++ {{1.5*period}} 0 {{1.5*period+edge}} {vdd} {{2*period}} {vdd} {{2*period+edge}} 0 {{2.5*period}} 0) r={{1.5*period}}
+vclkn clk_n_src 0 pwl(0 {vdd} {{edge}} 0 {{period}} 0 {{period+edge}} {vdd}
++ {{1.5*period}} {vdd} {{1.5*period+edge}} 0 {{2*period}} 0 {{2*period+edge}} {vdd} {{2.5*period}} {vdd}) r={{1.5*period}}
+rclkp clk_p_src clk_p 200
+rclkn clk_n_src clk_n 200
+cclkp clk_p 0 30f
+cclkn clk_n 0 30f"""
+    return f"""vclkp clk_p_src 0 pwl(0 0 {{edge}} {vdd} {{period/2}} {vdd} {{period/2+edge}} 0 {{period}} 0) r=0
+vclkn clk_n_src 0 pwl(0 {vdd} {{edge}} 0 {{period/2}} 0 {{period/2+edge}} {vdd} {{period}} {vdd}) r=0
+rclkp clk_p_src clk_p 200
+rclkn clk_n_src clk_n 200
+cclkp clk_p 0 30f
+cclkn clk_n 0 30f"""
+
+
 # code search in one ngspice session
 
 def set_code_lines(vector):

@@ -20,7 +20,7 @@ C {lab_pin.sym} -80 -130 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -120 -100 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} -80 -100 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -80 -70 0 1 {name=l4 lab=outp}
-C {sky130_fd_pr/nfet_01v8.sym} -100 0 0 0 {name=MNP W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 0 0 0 {name=MNP W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 220 -130 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 -100 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 -100 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 220 -70 0 1 {name=l12 lab=outn}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNN W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MNN W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

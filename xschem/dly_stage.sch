@@ -6,7 +6,8 @@ S {}
 E {}
 T {Inverter into a binary bank of 1 x 1 um MIM units (2.6 fF each at typical).
 Each bit's bottom plates go to vss through its own NMOS.} -420 -560 0 0 0.25 0.25 {}
-T {driver: the R of the RC,
+T {driver: the R of the RC, its sources on vdrv
+so that a stage can be stopped;
 about 2.4 ps a unit at tt;
 Wp = 3 Wn evens rise
 and fall; two fingers
@@ -31,17 +32,18 @@ C {ipin.sym} -400 -280 0 0 {name=p5 lab=cap3}
 C {ipin.sym} -400 -240 0 0 {name=p6 lab=cap2}
 C {ipin.sym} -400 -200 0 0 {name=p7 lab=cap1}
 C {ipin.sym} -400 -160 0 0 {name=p8 lab=cap0}
+C {iopin.sym} -500 -120 0 0 {name=p11 lab=vdrv}
 C {iopin.sym} -400 -120 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=MP1 W=4.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -80 -330 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -80 -330 0 1 {name=l1 lab=vdrv}
 C {lab_pin.sym} -120 -300 0 0 {name=l2 lab=in}
 C {lab_pin.sym} -80 -300 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -80 -270 0 1 {name=l4 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -160 0 0 {name=MN1 W=1.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -160 0 0 {name=MN1 W=1.6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -119,11 +121,11 @@ C {sky130_fd_pr/pfet_01v8.sym} -260 -300 0 0 {name=MP2 W=4.8 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -240 -330 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} -240 -330 0 1 {name=l45 lab=vdrv}
 C {lab_pin.sym} -280 -300 0 0 {name=l46 lab=in}
 C {lab_pin.sym} -240 -300 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} -240 -270 0 1 {name=l48 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} -260 -160 0 0 {name=MN2 W=1.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -260 -160 0 0 {name=MN2 W=1.6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -131,3 +133,23 @@ C {lab_pin.sym} -240 -190 0 1 {name=l49 lab=out}
 C {lab_pin.sym} -280 -160 0 0 {name=l50 lab=in}
 C {lab_pin.sym} -240 -160 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} -240 -130 0 1 {name=l52 lab=vss}
+T {bottom-plate estimates, 0.3 fF a unit (met3 area
+and fringe to substrate) until the bank is drawn} 150 20 0 0 0.25 0.25 {}
+C {capa.sym} 150 -40 0 0 {name=CB0 m=1 value=0.3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 150 -70 0 1 {name=l200 lab=plate0}
+C {lab_pin.sym} 150 -10 0 1 {name=l201 lab=vss}
+C {capa.sym} 310 -40 0 0 {name=CB1 m=1 value=0.6f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 310 -70 0 1 {name=l202 lab=plate1}
+C {lab_pin.sym} 310 -10 0 1 {name=l203 lab=vss}
+C {capa.sym} 470 -40 0 0 {name=CB2 m=1 value=1.2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 470 -70 0 1 {name=l204 lab=plate2}
+C {lab_pin.sym} 470 -10 0 1 {name=l205 lab=vss}
+C {capa.sym} 630 -40 0 0 {name=CB3 m=1 value=2.4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 630 -70 0 1 {name=l206 lab=plate3}
+C {lab_pin.sym} 630 -10 0 1 {name=l207 lab=vss}
+C {capa.sym} 790 -40 0 0 {name=CB4 m=1 value=4.8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 790 -70 0 1 {name=l208 lab=plate4}
+C {lab_pin.sym} 790 -10 0 1 {name=l209 lab=vss}
+C {capa.sym} 950 -40 0 0 {name=CB5 m=1 value=9.6f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 950 -70 0 1 {name=l210 lab=plate5}
+C {lab_pin.sym} 950 -10 0 1 {name=l211 lab=vss}

@@ -87,7 +87,7 @@ C {lab_pin.sym} -80 70 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} -120 100 0 0 {name=l34 lab=firstp}
 C {lab_pin.sym} -80 100 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} -80 130 0 1 {name=l36 lab=outp}
-C {sky130_fd_pr/nfet_01v8.sym} -100 200 0 0 {name=MNP W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 200 0 0 {name=MNP W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 420 70 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 380 100 0 0 {name=l42 lab=firstn}
 C {lab_pin.sym} 420 100 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 420 130 0 1 {name=l44 lab=outn}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNN W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=MNN W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

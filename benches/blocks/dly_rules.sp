@@ -1,4 +1,4 @@
-dly_tune rules on the replica chain: reach, aliasing, span and step
+dly_tune rules on the line in place in quad_core: reach, aliasing, span and step
 * includes
 .include ../../build/sch/keeper.spice
 .include ../../build/sch/inbuf.spice
@@ -6,7 +6,12 @@ dly_tune rules on the replica chain: reach, aliasing, span and step
 .include ../../build/sch/tap_mux.spice
 .include ../../build/sch/dly_fine.spice
 .include ../../build/sch/pi.spice
+.include ../../build/sch/saff.spice
 .include ../../spice/dly_tune.spice
+.include ../../spice/pi_quad.spice
+.include ../../spice/pd.spice
+.include ../../spice/quad_core.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * options
 .options method=gear klu
@@ -15,15 +20,14 @@ dly_tune rules on the replica chain: reach, aliasing, span and step
 * fclk (Hz) is given by the caller; the records use 0.5 GHz, where every code settles. A default
 * here would override the caller's, because the last .param of a name wins.
 .param per={1/fclk} settle=1n edge=100p
-.param c_pd=3f c_flops=30f
 .csparam supply={vdd}
 .csparam period={per}
 .csparam start={settle}
 
 * sources
 vdd vdd 0 {vdd}
-vdut vdut 0 {vdd}
 ven en 0 {vdd}
+vpd_en pd_en 0 {vdd}
 vtap4 tap4 0 0
 vtap3 tap3 0 0
 vtap2 tap2 0 0
@@ -44,56 +48,24 @@ rsp clkp pinp 200
 rsn clkn pinn 200
 cpinp pinp 0 30f
 cpinn pinn 0 30f
-xinbuf pinp pinn en p0 n0 vdd 0 inbuf
 
-* DUT: DT1 and DT2 on their own supply, with the fine delays between them as in the core
-xdt1 p0 n0 en a ab tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0 vdut 0 dly_tune
-xdf1 a ab en bb b vdd 0 dly_fine
-xdt2 b bb en c cb tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0 vdut 0 dly_tune
-xdf2 c cb en db d vdd 0 dly_fine
+* DUT: quad_core with the detector on, as during the search. The outputs' flip-flops sit behind
+* the interpolators' output inverters and do not load the line, so they are capacitors here; this
+* reads R within 0.1 ps of the flip-flops themselves at tt in about two thirds of the CPU time.
+xcore pinp pinn en pd_en tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
++ ck0 ck90 ck180 ck270 early late ref_div vdd 0 vdd 0 quad_core
+cck0 ck0 0 30f
+cck90 ck90 0 30f
+cck180 ck180 0 30f
+cck270 ck270 0 30f
 
-* loads: the four interpolators, each output with its flop clock pins as a capacitor
-xck0 a b en ck0 vdd 0 pi
-xck180 ab bb en ck180 vdd 0 pi
-xck90 c n0 en ck90 vdd 0 pi
-xck270 cb p0 en ck270 vdd 0 pi
-cck0 ck0 0 {c_flops}
-cck180 ck180 0 {c_flops}
-cck90 ck90 0 {c_flops}
-cck270 ck270 0 {c_flops}
-
-* detector inputs and their dummies (the detector is an estimate)
-cpd_n0 n0 0 {c_pd}
-cpd_p0 p0 0 {c_pd}
-cpd_b b 0 {c_pd}
-cpd_bb bb 0 {c_pd}
-cpd_d d 0 {c_pd}
-cpd_db db 0 {c_pd}
-
-* D carries copies of DT2's and the interpolators' inputs
-xstage_dummy_p d stage_dummy_p 0 0 0 0 0 0 vdd 0 dly_stage
-xstage_dummy_n db stage_dummy_n 0 0 0 0 0 0 vdd 0 dly_stage
-xpi_dummy_p 0 d 0 pi_dummy_p vdd 0 pi
-xpi_dummy_n 0 db 0 pi_dummy_n vdd 0 pi
-
-* wire
-cw_p0 p0 0 6f
-cw_n0 n0 0 6f
-cw_a a 0 4f
-cw_ab ab 0 4f
-cw_b b 0 4f
-cw_bb bb 0 4f
-cw_c c 0 4f
-cw_cb cb 0 4f
-cw_d d 0 3f
-cw_db db 0 3f
 
 * measures
 * Per point, on the second rising clock edge: R = D - P0, the replica that the detector compares
 * with T/2. It passes DT1 on a rising and DT2 on a falling edge. Dt is DF1's own delay (A' falling
 * to B rising).
 * Polarity: both elements' outputs settled before the first edge and after the last one.
-.save v(p0) v(a) v(ab) v(b) v(c) v(cb) v(d)
+.save v(xcore.p0) v(xcore.a) v(xcore.ab) v(xcore.b) v(xcore.c) v(xcore.cb) v(xcore.d)
 
 * control
 .control
@@ -131,19 +103,19 @@ while index lt points
   let tab = -1
   let tb = -1
   let td = -1
-  meas tran tp0 when v(p0) = half rise=2 > /dev/null
-  meas tran ta when v(a) = half rise=2 > /dev/null
-  meas tran tab when v(ab) = half fall=2 > /dev/null
-  meas tran tb when v(b) = half rise=2 > /dev/null
-  meas tran td when v(d) = half rise=2 > /dev/null
-  meas tran low_a find v(a) at=$&tlow > /dev/null
-  meas tran low_ab find v(ab) at=$&tlow > /dev/null
-  meas tran low_c find v(c) at=$&tlow > /dev/null
-  meas tran low_cb find v(cb) at=$&tlow > /dev/null
-  meas tran high_a find v(a) at=$&thigh > /dev/null
-  meas tran high_ab find v(ab) at=$&thigh > /dev/null
-  meas tran high_c find v(c) at=$&thigh > /dev/null
-  meas tran high_cb find v(cb) at=$&thigh > /dev/null
+  meas tran tp0 when v(xcore.p0) = half rise=2 > /dev/null
+  meas tran ta when v(xcore.a) = half rise=2 > /dev/null
+  meas tran tab when v(xcore.ab) = half fall=2 > /dev/null
+  meas tran tb when v(xcore.b) = half rise=2 > /dev/null
+  meas tran td when v(xcore.d) = half rise=2 > /dev/null
+  meas tran low_a find v(xcore.a) at=$&tlow > /dev/null
+  meas tran low_ab find v(xcore.ab) at=$&tlow > /dev/null
+  meas tran low_c find v(xcore.c) at=$&tlow > /dev/null
+  meas tran low_cb find v(xcore.cb) at=$&tlow > /dev/null
+  meas tran high_a find v(xcore.a) at=$&thigh > /dev/null
+  meas tran high_ab find v(xcore.ab) at=$&thigh > /dev/null
+  meas tran high_c find v(xcore.c) at=$&thigh > /dev/null
+  meas tran high_cb find v(xcore.cb) at=$&thigh > /dev/null
   let ok = (tp0 gt 0) * (ta gt 0) * (tab gt 0) * (tb gt 0) * (td gt 0)
   let replica[index] = ok * (td - tp0) * 1e12 + (1 - ok) * -1
   let fine[index] = ok * (tb - tab) * 1e12 + (1 - ok) * 1e6

@@ -72,8 +72,8 @@ cpd_d d 0 {c_pd}
 cpd_db db 0 {c_pd}
 
 * D carries copies of DT2's and the interpolators' inputs
-xstage_dummy_p d stage_dummy_p 0 0 0 0 0 0 vdd 0 dly_stage
-xstage_dummy_n db stage_dummy_n 0 0 0 0 0 0 vdd 0 dly_stage
+xstage_dummy_p d stage_dummy_p 0 0 0 0 0 0 vdd vdd 0 dly_stage
+xstage_dummy_n db stage_dummy_n 0 0 0 0 0 0 vdd vdd 0 dly_stage
 xpi_dummy_p 0 d 0 pi_dummy_p vdd 0 pi
 xpi_dummy_n 0 db 0 pi_dummy_n vdd 0 pi
 

@@ -38,14 +38,14 @@ Xcopy inp inn en a ab vdd 0 inbuf
 Xfine a ab en bb b vdd_fine 0 dly_fine
 
 * loads: a dly_stage input (code 0), interpolator and detector inputs, wire
-Xdt1p p0 dt1p 0 0 0 0 0 0 vdd 0 dly_stage
-Xdt1n n0 dt1n 0 0 0 0 0 0 vdd 0 dly_stage
+Xdt1p p0 dt1p 0 0 0 0 0 0 vdd vdd 0 dly_stage
+Xdt1n n0 dt1n 0 0 0 0 0 0 vdd vdd 0 dly_stage
 cp0 p0 0 {c_pi+c_pd+c_wire_in}
 cn0 n0 0 {c_pi+c_pd+c_wire_in}
 ca a 0 {c_pi+c_wire_b}
 cab ab 0 {c_pi+c_wire_b}
-Xdt2p b dt2p 0 0 0 0 0 0 vdd 0 dly_stage
-Xdt2n bb dt2n 0 0 0 0 0 0 vdd 0 dly_stage
+Xdt2p b dt2p 0 0 0 0 0 0 vdd vdd 0 dly_stage
+Xdt2n bb dt2n 0 0 0 0 0 0 vdd vdd 0 dly_stage
 cb b 0 {2*c_pi+c_pd+c_wire_b}
 cbb bb 0 {2*c_pi+c_pd+c_wire_b}
 

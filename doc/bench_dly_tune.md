@@ -6,10 +6,18 @@ No layout exists for this block yet.
 
 ## Design
 
-Each rail is four `dly_stage` cells in series, with a tap after every stage. Taps 2 and 4 are
-read from the other rail's node, so every tap passes an even number of inversions and the element
-is non-inverting at every tap. Each rail ends in one `tap_mux`: one transmission gate per tap into
-a shared node and a single output inverter, so every tap leaves with the same edge rate.
+Each rail is four `dly_stage` cells in series, with a tap after every stage. Every tap is read
+from its own rail. Taps 1 and 3 pass an odd number of stages and go straight to the multiplexer;
+taps 2 and 4 pass an even number and take one more inversion inside the multiplexer, a NAND with
+the tap's select, so every tap inverts an even number of times and the element is non-inverting
+at every tap. That inversion is the same in DT1 and DT2, so its delay cancels in Dx2 - Dx1 and
+only lengthens R(2, code) and R(4, code). Reading the other rail instead, as the earlier element
+did, started A from N0's falling edge and C from B''s falling edge on taps 2 and 4, which put half
+the difference between inbuf's and DF1's complementary-edge skews into ck90 - ck0. The NAND
+stands still while its tap is off, and stage 4's drivers take their supply through a header
+that only tap 4 turns on, so at the 0.8 GHz lock on tap 3 neither draws current. Each rail ends
+in one `tap_mux`: one transmission gate per tap into a shared node and a single output inverter,
+so every tap leaves with the same edge rate.
 
 | signal | direction | domain | description |
 |---|---|---|---|
@@ -21,19 +29,25 @@ a shared node and a single output inverter, so every tap leaves with the same ed
 | vdd, vss | supply | | analog supply |
 
 A stage is an inverter driving a binary bank of 1 x 1 um MIM units (2.65 fF at typical, 1.98 fF
-at cap low, 3.46 fF at cap high), each bit's bottom plates switched to vss by one NMOS. Stages 1,
-3 and 4 take the code as it is. Stage 2 takes it one bit down (pins cap4..cap0 from cap5..cap1,
-its 32-unit bit held off), so it adds half a unit a code. The spans of taps 1 to 4 therefore
-grow as 1, 1.5, 2.5 and 3.5 while their code-0 delays grow far less, which is what the no-aliasing
-rule asks for. With equal banks on four stages tap 4 either misses 1050 ps at ff or aliases at
-ss (Design failures, "Equal banks on four stages").
+at cap low, 3.46 fF at cap high), each bit's bottom plates switched to vss by one NMOS. Every
+stage takes the whole code, so the spans of taps 1 to 4 grow as 1, 2, 3 and 4 units a code while
+their code-0 delays grow far less. The kit models the MIM unit as a bare capacitor, so until the
+bank is drawn every bit's bottom-plate node carries an estimate of 0.3 fF a unit to vss (Magic's
+sky130A met3 coefficients, 12.4 aF/um2 and 41 aF/um, on the unit's met3 plate with its enclosure).
+At code 0 that adds about 16 fF to a stage node and about 30 ps to R(1, 0) at ss.
 
-Tap 4 must reach 1050 ps at ff, and a span that long would exceed 2 R(4, 0) at ss. The element
-resolves this with a longer tap 4. Each multiplexer carries a 71 fF MIM load on its tap-4 input,
-switched in by tap4 alone. It lengthens tap 4 by about 130 ps at tt, which raises the limit
-2 R(4, 0) at every corner, and at ss and ss_rc_low puts R(4, 0) above 1000 ps (half of the
-slowest period), so the search never chooses tap 4 there. With taps 1 to 3 selected the load is
-off and draws no current, which keeps the 0.8 GHz lock at tt cheap.
+The stage driver's NMOS, the multiplexer's signal NMOS, and the output NMOS of DF1, DF2 and inbuf's
+copy of them are low-Vt devices (nfet_01v8_lvt). They carry the fixed part of the delay, and a
+lower threshold shortens it most at the slow corners, which is where the reach is tight. The PMOS
+stay standard: the kit's low-Vt PMOS starts at L = 0.35 um and ran slower (Own-rail taps and
+reach in place, below). The bank switches stay standard, because their resistance sets the code
+weights at ss_hot.
+
+Tap 4 must reach 1080 ps at ff and ff_cold, and a span that long would exceed 2 R(4, 0) at ss.
+Each multiplexer carries a 50 fF MIM load (4.8 x 4.8 um) on its tap-4 input, switched in by tap4
+alone. It lengthens tap 4 at every corner, which raises the limit 2 R(4, 0), while R(4, 0) at
+ss stays below one period at 0.8 GHz. With taps 1 to 3 selected the load
+is off and draws no current, which keeps the 0.8 GHz lock at tt cheap.
 
 There is no keeper on the element outputs. It cost about 15 ps at ss in the earlier design, and
 with both rails parked at one level nothing in the element draws more than leakage. en is
@@ -41,12 +55,15 @@ therefore unused inside.
 
 | device | size (um) | reason |
 |---|---|---|
-| stage driver | 2 x (Wn 1.6 / Wp 4.8), L 0.15, nf = 1 each | 2.4 ps a unit a stage at tt, which keeps the largest step below Dt/2 at ss; Wp = 3 Wn evens rise and fall |
-| bank switches | 0.42/0.6, 0.42/0.3, 0.5, 0.84, 1.4, 2.8 (bits 0 to 5) | as before: narrow, with bit weights evened at ss_hot |
-| transmission gate, each tap | Wn 1.5 / Wp 4.0 | wider gates load the stage nodes as much as they speed the shared node |
+| stage driver | 2 x (Wn 1.6 low-Vt / Wp 4.8), L 0.15, nf = 1 each | about 2.4 ps a unit a stage at tt, which keeps the largest step below Dt/2 at ff_rc_high |
+| bank switches | 0.42/0.6, 0.42/0.3, 0.5, 0.84, 1.4, 2.8 (bits 0 to 5) | narrow, with bit weights evened at ss_hot |
+| bottom-plate estimate | 0.3 fF a unit on each bit's plate node | until the bank is drawn |
+| transmission gate, each tap | Wn 1.5 low-Vt / Wp 4.0 | wider gates load the stage nodes as much as they speed the shared node |
+| even-tap NAND (taps 2 and 4) | Wp 6.0 input, 0.42 select; Wn 4.0 low-Vt input over 8.0 low-Vt select | the own-rail inversion; a smaller one left a gap between taps 1 and 2 in the band at ss_rc_low |
+| stage-4 header | Wp 40, gate from an inverter of tap4 (Wn 0.42 / Wp 0.84) | stops stage 4 while tap 4 is off; wide, so that tap 4's pull-up hardly slows |
 | select inverters | Wn 0.42 / Wp 0.84 | static |
-| output inverter | 2 x (Wn 2.4 / Wp 4.0) | the strong pull-down offsets the slower edges that the stages hand on at ss (see Rise and fall) |
-| tap-4 load | MIM 5.8 x 5.8 (71 fF at tt), switch Wn 2.4 | see above; 3.85 x 3.85 um (32 fF) before the fine delay was made faster |
+| output inverter | 2 x (Wn 2.4 low-Vt / Wp 4.0) | drives A or C with the interpolators and a fine delay |
+| tap-4 load | MIM 4.8 x 4.8 um (50 fF at tt), switch Wn 2.4, 1.2 fF bottom-plate estimate | see above |
 
 Every device is drawn with nf = 1, fingers as separate devices, with the kit symbol's junction
 areas. ngspice bins a device with nf > 1 by its total width and then evaluates one finger, which
@@ -250,6 +267,151 @@ fine delay but missed the reach at ss by 72 ps; the reach decides whether the ma
 at ss and 0.8 GHz, so the faster fine delay is kept and the step rule at ff_rc_high stays open in
 `signoff/pending` with its best figure. The same rows run in CI as the configuration of the
 crossings (`signoff/crossings.toml`).
+
+## Own-rail taps and reach in place
+
+The rules deck used to run the element pair on a replica chain with the detector pins and the
+flop loads as estimates. In quad_core the line gave R(1, 0) = 627 ps at ss against the deck's
+591 ps, so ss at 0.8 GHz locked on tap 1, code 0 inside the detector's tie zone. The deck now
+instantiates quad_core itself (detector on, as during the search, divider and output flops in
+place, pi_quad from its schematic) and reads R = D - P0 on its inner nodes. Its rows were also
+tightened to R(1, 0) <= 580 ps at ss, ss_hot and ss_rc_low and R(4, 63) >= 1080 ps at the fast
+corners. The bottom-plate estimate went in at the same time.
+
+Attempts on a short copy of the rules deck (taps 1 to 4 at codes 0 and 63 and tap 4 across 55 to
+56, in place, schematic, 0.5 GHz, `tools/run_block.py`), each changed against the one before
+unless named. R in ps.
+
+| attempt | change | ss R(1, 0) | ss R(4, 0) | ff_cold R(4, 63) | outcome |
+|---|---|---|---|---|---|
+| 17 | own-rail taps with a 2.0 / 1.0 um even-tap inverter, bottom plates, in place | 656 | 1614 | 1288 | tap 2 slower than tap 3 (R(2, 0) 1117): the small inverter drives the shared node slowly |
+| 18 | even-tap inverter 4.0 / 2.0, tap-4 load 4 x 4 um | 656 | 1335 | 1154 | reach at ss misses by 76 |
+| 19 | multiplexer NMOS low-Vt | 613 | 1268 | 1111 | misses by 33 |
+| 20 | stage driver NMOS low-Vt as well | 594 | 1200 | 1026 | both reaches miss |
+| 21 | output NMOS of the fine delays and inbuf's copy low-Vt as well | 578 | 1185 | 1016 | long reach misses by 64: low-Vt shortens the span as much as the fixed part |
+| - | stage driver PMOS low-Vt at L 0.35, W 7.2 (on 18) | 689 | 1304 | 1079 | slower, Dt 108 ps at ss |
+| 22 | 19 and 21 without the stage driver, stage 2 at full weight | 597 | 1253 | 1186 | the span grows by a unit, R(1, 0) does not move |
+| 23 | stage driver NMOS low-Vt again | 578 | 1185 | 1092 | reaches met; taps 1 and 2 do not overlap at ss_rc_low and the fast corners |
+| 24 | taps 2 and 4 through tri-state inverters (6.0 / 3.0 and 8.0 / 4.0 um) instead of inverter and gate | 671 / 711 | 1144 / 1124 | - | overlap met, but the tri-state drains on the shared node slow every tap |
+| 25 | even-tap inverter 8.0 / 4.0 | - | - | about 1085 (ff 1128) | ff overlap still -23 ps, long reach nearly gone |
+| 26 | even-tap inverter 6.0 / 3.0, tap-4 load 5.2 x 5.2 um (58 fF) | 579 | 1196 | 1091 | every reach met, but the top bench drew 3.15 mA at tt, 0.8 GHz (limit 3): the bottom plates cost about 0.33 mA and the four own-rail inverters of each element 0.23 mA, running while their taps are off |
+| 27 | even-tap inverters as NANDs with the select | 579 | 1197 | 1091 | 0.14 mA less; stage 4 still runs at the tap-3 lock |
+| 28 | tap 4's inversion as a NAND with tap4 ahead of stage 4, which stops it | 579 | 1218 | 1049 | 0.44 mA less, but the NAND's sharp edge into stage 4 shortens tap 4's span: long reach misses; a weaker NAND (2.0 / 2.0 / 4.0 down to 0.6 / 0.6 / 1.2 um) only adds fixed delay |
+| 29, kept | 27 with a 40 um header on stage 4's drivers, turned on by tap4; tap-4 load 4.8 x 4.8 um (50 fF) | 579 | see below | see below | 0.43 mA less than 26 on the same short current deck |
+
+Rules deck with the kept netlist, in place, 0.5 GHz, one run a corner (`signoff sim
+signoff/crossings.toml dly --corner CORNER`, schematic with the bottom-plate estimate). These runs
+still had the output flip-flops in the deck; with capacitors in their place, as the deck now
+has, R moved by less than 0.1 ps at tt. R in ps.
+
+| corner | R(1, 0) | R(2, 0) | R(3, 0) | R(4, 0) | R(4, 63) | Dt | reach, alias or power margin | span margin | overlap margin | largest chosen step / (Dt/2) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 400 | 555 | 595 | 812 | 1790 | 54 | R(3, 0) in 540 to 620, +25 | +542 | +8 | 0.68 |
+| ss | 579 | 800 | 860 | 1206 | 3148 | 78 | R(1, 0) +1.0; R(4, 0) +44 | +259 | +182 | 0.75 |
+| ff | 313 | 436 | 462 | 621 | 1148 | 42 | R(4, 63) +68 | +723 | -34 | 0.48 |
+| ss_hot | 572 | 792 | 849 | 1171 | 2926 | 68 | R(1, 0) +8; R(4, 0) +79 | +402 | +100 | 0.78 |
+| ff_cold | 288 | 401 | 428 | 578 | 1100 | 43 | R(4, 63) +20 | +729 | -28 | 0.47 |
+| ff_hot_lowv | 399 | 553 | 587 | 790 | 1469 | 53 | R(4, 63) +389 | +757 | -38 | 0.50 |
+| ss_rc_low | 575 | 791 | 846 | 1156 | 2236 | 78 | R(1, 0) +5.4; R(4, 0) +94 | +875 | +11 | 0.46 |
+| ff_rc_high | 315 | 440 | 468 | 641 | 1610 | 43 | R(4, 63) +530 | +314 | +27 | 0.83 |
+
+Polarity is right at every point, and the step rule now holds at ff_rc_high (0.83), where it
+missed at 1.06 before. The reach at ss is met with 1.0 ps to spare. The overlap rule misses at
+ff, ff_cold and ff_hot_lowv, always between taps 1 and 2: the even-tap NAND puts R(2, 0) about
+60 ps per element after R(1, 0) at the fast corners, more than tap 1's one-unit span. The
+gap lies between R(1, 63) and R(2, 0), near 420 to 436 ps at ff, 393 to 401 ps at ff_cold and
+542 to 553 ps at ff_hot_lowv, which half a period reaches only above 0.9 GHz, outside the band. It stays open in
+signoff/pending. A larger inverter closes it only by loading stage 2 and giving up the long
+reach at ff_cold (attempt 25), and tri-state selection closes it by giving up the short reach
+(attempt 24).
+
+## Supply sensitivity by element
+
+The replica R = D - P0 moves far more with the supply than planned (Drift bench records,
+Supply). To see which element carries it, we put each element of the delay line on its own
+supply source and stepped one at a time. The line runs as quad_core loads it (quad_line, the
+detector gated off and its input gating kept), built at run time from quad_core's netlist and
+from a copy of dly_tune with its stage instances on one supply and its multiplexer instances on
+another. The input buffer and the two fine delays take their own supply pins. The bank switches'
+supply is the high level of the code bits, and the multiplexers' supply also sets the tap
+selects. The interpolators, the detector's gating, the dummy loads, the divider and the input
+clock stay at 1.8 V. Each element alone, then all five together, goes to 1.71 V and 1.89 V, and
+its figure is d ln R / d ln V = (ln R(1.89) - ln R(1.71)) / (ln 1.89 - ln 1.71). R is read at
+0.9 V on P0's fourth rising edge, one transient a setting (KLU, 10 ps step limit).
+
+The points are tap 3, code 5 at 0.8 GHz (the top bench's lock at tt), tap 4, code 18 at 0.5 GHz
+(the lock at tt in Drift bench records, Recalibration window) and tap 1, code 0 at 0.8 GHz, the
+shortest replica. The figures come from the schematic with estimated wire loads at tt, 27 C:
+`make supply-breakdown` (`tools/supply_breakdown.py --corner tt`) on the netlists of commit
+4a05ca9. It ran twice with the same figures, in 397 and 569 CPU s on a machine shared with other
+runs.
+
+| element | tap 3, code 5, 0.8 GHz | tap 4, code 18, 0.5 GHz | tap 1, code 0, 0.8 GHz |
+|---|---|---|---|
+| R at 1.8 V, ps | 605 | 978 | 416 |
+| input buffer | -0.16 (9 %) | -0.16 (8 %) | -0.29 (16 %) |
+| stage drivers | -0.90 (51 %) | -1.40 (69 %) | -0.48 (27 %) |
+| bank switches | +0.03 (-2 %) | +0.08 (-4 %) | 0 (no switch on) |
+| multiplexers and selects | -0.64 (36 %) | -0.11 (5 %) | -0.88 (49 %) |
+| fine delays | -0.10 (6 %) | -0.43 (21 %) | -0.15 (8 %) |
+| sum of the parts | -1.77 | -2.03 | -1.79 |
+| all five together | -1.78 | -2.02 | -1.78 |
+
+Each cell gives d ln R / d ln V and, in brackets, its share of all five together. The parts add
+up to the whole within 1 %, so the elements hardly interact.
+
+The stage drivers carry the most at both lock points, half of the whole at 0.8 GHz and two
+thirds at 0.5 GHz, where eight loaded stages make up most of R. The multiplexers come next on the
+short taps. The bank switches are not the cause. Their figure is small and of the other sign: a
+higher gate level lowers the switch's resistance, which ties more of the MIM to the stage node
+and slows it. The input buffer's own delay is not in R, which starts at P0, so its share is that
+of P0's and N0's edges into DT1's first stages.
+
+We read the rest as gate overdrive. An inverter's rising output is pulled up by a PMOS whose gate
+drive is the inverter's own supply, while its falling output is pulled down by an NMOS whose gate
+drive is the high level of the element before it. On taps 2 and 4 the replica passes both fine
+delays on a rising output and both multiplexers on a falling one (those taps take the other
+rail's node). On taps 1 and 3 it passes DF1 and DT2's multiplexer on a falling output and the
+other two on a rising one. This fits the fine delays' larger share on tap 4 and the
+multiplexers' small one there. Two probes with a copy of the tool's deck, not part of the tool,
+point the same way. At tap 3, code 5, with A, B' and C' saved, DF1's falling output was 7 ps
+slower at 1.89 V than at 1.71 V and DF2's rising output 13 ps faster. At tap 4, code 18, the tap
+selects alone gave -0.29 against -0.11 for the multiplexers with their selects, so there the
+multiplexers' own supply moves R the other way. Within a rail the stages run on one supply, so
+the drivers see it on nearly every edge. The whole line's figure, -1.8 to -2.0, is close to the
+-1.6 of a short chain of the kit's standard inverters (Drift bench records, Attempts on the
+supply row: 39 % slower at 1.62 V than at 1.98 V). So the line's sensitivity is that of its
+inverters' drive, not of the RC bank.
+
+The table above is the line before the cut. The cut went where the breakdown put most of the
+figure, the stage drivers and the multiplexers, and it is the same change that closed the reach
+(Own-rail taps and reach in place, attempt 26): low-Vt NMOS in the stage drivers, in the
+multiplexers' gates, output inverters and own-rail inverters, and in the fine delays' output
+stages. A lower threshold leaves more gate overdrive, so the same supply step moves the drive
+less. The same tool on the kept netlist at its lock points at tt (tap 3, code 2 at 0.8 GHz; tap
+4, code 13 at 0.5 GHz; `make supply-breakdown`, schematic with the bottom-plate estimate, 566
+CPU s on a shared machine):
+
+| element | tap 3, code 2, 0.8 GHz | tap 4, code 13, 0.5 GHz | tap 1, code 0, 0.8 GHz |
+|---|---|---|---|
+| R at 1.8 V, ps | 620 | 977 | 395 |
+| input buffer | -0.13 (8 %) | -0.11 (7 %) | -0.25 (15 %) |
+| stage drivers | -0.83 (52 %) | -1.01 (61 %) | -0.39 (24 %) |
+| bank switches | +0.01 (-1 %) | +0.06 (-4 %) | 0 (no switch on) |
+| multiplexers and selects | -0.53 (33 %) | -0.51 (31 %) | -0.84 (51 %) |
+| fine delays | -0.11 (7 %) | -0.07 (4 %) | -0.17 (10 %) |
+| all five together | -1.60 | -1.64 | -1.64 |
+
+The whole figure fell by 10 % at the 0.8 GHz point and by 19 % at the 0.5 GHz point. On tap 4 the
+multiplexers now carry a third, because the own-rail inverter adds a falling edge with the
+multiplexer's own supply on its gate where the other rail's node used to be read. The stage
+drivers keep their PMOS at standard threshold (the low-Vt PMOS starts at L = 0.35 um and was
+slower, attempt 17 to 26 table), and their rising edges carry most of what is left.
+
+A series poly resistor in the stage, the thesis' element, would make part of the delay
+independent of the supply. It was not added: R(1, 0) at ss is 579 ps in place against its 580 ps
+limit, and about 24 ps a kohm a stage at ss (two stages in R(1, 0)) leaves no resistor the reach
+allows.
 
 ## Earlier design (three stages, tri-state multiplexer)
 

@@ -30,6 +30,9 @@ tt also low and high supply), the second every path:
 3. The path runs at each end with the other end's tap and code held (temp_up: found at -20 C,
    run at 100 C; temp_down: the reverse; supply_up: found at 1.62 V, run at 1.98 V;
    supply_down: the reverse).
+4. At tt one more search finds the code at 1.8 V and 27 C (at_nominal), and the path runs with
+   it held at 1.71 V (window_down) and at 1.89 V (window_up). The worse of the two is the row
+   drift_supply_window_phase_error, with its duty rows beside it.
 
 Paths run on the whole quad_core with the codes found written in, six periods long and measured
 over the last two (ten and six before; the figures moved by at most 0.02 deg and 0.022 %). Temperature cases run at the
@@ -57,7 +60,7 @@ first made after a transient lives in that transient's plot and is gone after th
 | spacing_i_ps_CASE, spacing_q_ps_CASE | B - A and N0 - C on rising edges at the measuring end |
 | temp_phase_err_deg, supply_phase_err_deg | the larger phase error of the two directions |
 | temp_duty_i_pct, temp_duty_q_pct, supply_duty_i_pct, supply_duty_q_pct | the duty cycle farthest from 50 % of the two directions, as the value itself |
-| cpu_s_temp, cpu_s_supply, cpu_s_window | CPU seconds of each ngspice session |
+| cpu_s_search, cpu_s_path, cpu_s | CPU seconds of the search session, the path session and the whole bench |
 
 The rows of the project's own configuration hold the temperature figures to the specification's
 limits (phase error at most 4 deg, duty cycle 47 to 53 %) at tt, ss and ff, and the supply figures
@@ -204,9 +207,10 @@ datasheet states the supply window within which the code holds.
 `make drift-window` (CORNER=tt by default, both frequencies) runs the same bench with
 DRIFT_WINDOW=1. One search finds the code at 27 C and the corner's supply, and the path then
 runs with that code held at each step of supply (-0.18, -0.10, -0.05, +0.05, +0.10 and
-+0.18 V, at 27 C, tt only) and at -20 and 100 C. `signoff sim` exits 1 on these runs because the
++0.18 V at tt; +0.09 V at ss and -0.09 V at ff, toward the other end of the range; all at 27 C)
+and at -20 and 100 C. `signoff sim` exits 1 on these runs because the
 window prints none of the rows' figures, so the target takes the bench's last line
-(cpu_s_window) as its success.
+(cpu_s) as its success.
 
 It ran once at tt with the target's own command for each frequency
 (`DRIFT_WINDOW=1 signoff sim signoff/vicinal_quad.toml drift --corner tt --at fclk=800e6 -j 1
@@ -270,6 +274,28 @@ locking with a Q spacing near zero instead of near Dt would cost little static e
 the supply window. It would take a fine delay on the detector's N0 input matched to DF2 (or
 removing DF2), which changes the calibrated point and the residue rules, so it needs its own
 review.
+
+## Supply window row, own-rail line
+
+The line with own-rail taps, low-Vt pull-downs and the bottom-plate estimate (delay-line record,
+Own-rail taps and reach in place) ran through the drift bench once at tt for each frequency
+(`signoff sim signoff/vicinal_quad.toml drift --corner tt --at fclk=FCLK -j 1`, schematic, the
+interpolator core extracted). Figures in deg, ps and %.
+
+| case | 0.8 GHz: error | dR | Q spacing | 0.5 GHz: error | dR | Q spacing |
+|---|---|---|---|---|---|---|
+| at_nominal (tap 3, code 2 / tap 4, code 13) | 0.86 | 0 | 66 | 0.30 | 0 | 65 |
+| window_down, 1.71 V | 0.04 | +54 | 19 | 0.12 | +90 | -18 |
+| window_up, 1.89 V | 3.25 | -43 | 104 | 3.15 | -72 | 131 |
+| supply_up, 1.62 to 1.98 V | 16.81 | -180 | 237 | 16.81 | -271 | 327 |
+| supply_down, 1.98 to 1.62 V | 5.98 | +239 | -154 | 13.30 | +392 | -306 |
+
+The window row is met at both frequencies, with its duty cycles within 49.3 and 50.3 %. The code
+found at 1.8 V now holds a 5 % supply step either way, where the earlier line held -0.10 / +0.05
+V. The rising step is still the tight side, because it shortens the line and pushes the Q
+spacing out of the interpolator's linear range. The full-range row stays open: a held code moves R
+by -180 to +392 ps across 1.62 to 1.98 V. The tt search CPU was 565 and 670 s and the paths 195
+and 278 s at 0.8 and 0.5 GHz, on a machine shared with up to eleven other runs.
 
 ## Model predictions
 

@@ -268,6 +268,8 @@ DRC (KLayout and Magic) is clean and LVS matches. The rest of the macro is not d
 | 0.5 to 0.8 GHz instead of 2 GHz | 1.8 V inverters interpolate with one fixed edge rate only where the input spacing stays within the edge; the range is set by what they can interpolate without driving against each other |
 | 1.8 V devices in SKY130 instead of 28 nm core devices | the kit and the supply of the target SoC |
 | capacitor banks of cap_mim_m3_1 | a switched MIM bank gives a capacitance that does not depend on the node's voltage, and the unit's spread is a known corner (1.98 to 3.46 fF) |
+| RC stage without the series resistor of the thesis' element (5.2.1): an inverter with a low-Vt pull-down drives the MIM bank directly | the resistor would make part of each stage's delay independent of the supply, but it adds about 24 ps a kohm a stage at ss, and the shortest replica at ss already sits at its 580 ps limit; a resistor-set code step would also follow the resistor and MIM corners while the fine delay follows the transistors. The supply sensitivity is cut in the drivers instead (low-Vt NMOS), and the code found at one supply holds only within a window, stated below |
+| every tap from its own rail, even taps through a NAND with their select; stage 4 stopped by a header while tap 4 is off | reading the other rail put half the input buffer's and the fine delay's complementary-edge skews into the I/Q error; the gated parts keep the 0.8 GHz current within its limit once the MIM bottom plates are counted |
 | disable switches in the interpolators | with the clock stopped and en low no branch drives against another, so power-down draws 17.7 uA at ff |
 | a fourth stage and tap | the MIM spread makes a tap's span 3.3 times wider at ss than at ff, so three taps cannot reach from 0.5 GHz at ff to 0.8 GHz at ss without the first trial passing a whole period |
 | a clock monitor, recalibration, override and read-back | the search must not start on a missing clock, and a tester must be able to set and read the code |

@@ -377,3 +377,25 @@ blocks, pi_quad from its C-only extraction); the CI time record in `doc/` has ea
   where the current with en low is 17.7 uA (ff, both clock levels). Fix: the window ends where en
   leaves 1 % of the supply (`vq.measure.pwrdn_figures`, with a test whose edge couples a spike
   into the supply).
+
+## Delay line with own-rail taps and reach in place
+
+- **Rules deck lighter than the core.** The rules deck ran the element pair on a replica chain
+  with the detector pins as 3 fF and no divider or output flops, and gave R(1, 0) = 591 ps at ss
+  where the line in quad_core gave 627 ps. Fix: the deck instantiates quad_core and reads R on
+  its inner nodes, so it sees exactly the loads that the search sees.
+- **Bottom plates missing from the schematic.** The kit models cap_mim_m3_1 as a bare capacitor,
+  so the schematic never saw the met3 plates: about 16 fF on each stage node at code 0. Once
+  estimated (0.3 fF a unit) and run in place, R(1, 0) at ss went to 656 ps, 76 ps over the 580 ps
+  target. Fix: low-Vt NMOS in the stage drivers, the multiplexer's signal path and the output
+  stages of the fine delays and inbuf's copy, which shorten the fixed part of the delay most at
+  the slow corners (579 ps), with stage 2 at full weight to give back the long reach at ff.
+- **A small own-rail inverter.** The first own-rail multiplexer had a 2.0 / 1.0 um inverter on
+  taps 2 and 4, which drives the shared node of four gates and the output inverter. R(2, 0) came
+  out above R(3, 0) (1117 against 966 ps at ss). Fix: 6.0 / 3.0 um with a low-Vt NMOS. Its own
+  delay still leaves taps 1 and 2 without overlap at the fast corners, outside the band, and
+  that rule is listed as open.
+- **Low-Vt on everything.** Low-Vt stage drivers alone shorten the code span as much as the fixed
+  delay, so both reaches moved together (ss R(1, 0) 578 ps, ff_cold R(4, 63) 1016 ps). The ratio
+  of the two reaches is what has to grow. Fix: full weight on stage 2 adds a unit of span to
+  taps 2 to 4 without touching R(1, 0).
