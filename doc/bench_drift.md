@@ -297,6 +297,22 @@ spacing out of the interpolator's linear range. The full-range row stays open: a
 by -180 to +392 ps across 1.62 to 1.98 V. The tt search CPU was 565 and 670 s and the paths 195
 and 278 s at 0.8 and 0.5 GHz, on a machine shared with up to eleven other runs.
 
+The window at ss and ff ran once with the make target (`make drift-window CORNER=ss` and
+`CORNER=ff`, code found at the corner's own supply and 27 C, then the supply moved 0.09 V toward
+the other end of the range; schematic). Phase error in deg, dR in ps.
+
+| corner, frequency | lock (tap, code) | at the lock | supply step | error after the step | dR | -20 C / 100 C |
+|---|---|---|---|---|---|---|
+| ss, 0.8 GHz | 1, 5 | 0.95 | 1.62 to 1.71 V | 4.79 | -63 | 0.13 / 2.65 |
+| ss, 0.5 GHz | 3, 7 | 0.58 | 1.62 to 1.71 V | 4.98 | -102 | 0.14 / 2.13 |
+| ff, 0.8 GHz | 4, 4 | 0.25 | 1.98 to 1.89 V | 0.36 | +37 | 0.51 / 0.28 |
+| ff, 0.5 GHz | 4, 49 | 0.23 | 1.98 to 1.89 V | 0.24 | +60 | 0.36 / 0.12 |
+
+At ss the rising step misses 4 deg at both frequencies: the line is most sensitive at 1.62 V,
+and the rising step is the side that pushes the Q spacing out of the linear range. At ff the
+falling step lengthens the line and moves the Q spacing toward the I spacing, so it costs
+little. The datasheet gives these windows with the tt one.
+
 ## Model predictions
 
 The real-number model (model bench record) was asked to predict every temperature and supply
