@@ -28,30 +28,28 @@ calibrated when D = N0, that is when the replica DT1 + DF1 + DT2 + DF2 spans hal
 
 Every figure below comes from transistors with the calibration logic in d_cosim: the drawn
 interpolator core pi_quad from its C-only extraction, and every other block from its schematic
-(xschem leaves and SPICE parents, junction areas given, estimated wire loads between blocks),
-unless the row says it comes from the model. The phase-error and duty rows are therefore the
-specification's rows on extracted transistors for the drawn core. The figures come from one run
-of `.ci/run` on two cores (`taskset -c 0,1`) in a clean clone of commit 244dbde, whose circuit,
-logic, benches and configurations are this tree's (section CI). They agree with the previous
-landing's run of f105e7a to the digits shown, except ipd, whose averaging window now ends before
-en's edge, the mismatch rows, whose held path is shorter, and the range of the drift supply
-duty rows, where two cases 0.2 % apart changed places (`doc/ci_time.md` has both runs).
+(xschem leaves and SPICE parents, junction areas given, estimated wire loads between blocks, and
+an estimate of the MIM units' bottom plates), unless the row says it comes from the model. The
+figures come from one run of `.ci/run` on two cores (`taskset -c 0,1`) in a clean clone of
+commit ec3d919 (section CI). This landing's delay line reads every tap from its own rail, runs
+its pull-downs on low-Vt devices and stops the parts that its tap does not use (delay-line record
+in `doc/bench_dly_tune.md`).
 
 | row | limit | tt 0.5 / 0.8 GHz | ss 0.5 / 0.8 GHz | ff 0.5 / 0.8 GHz | worst | status |
 |---|---|---|---|---|---|---|
 | function_tt, function (quad_ok) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 | met |
-| phase_error | <= 4 deg | 1.89 / 0.49 | 0.28 / 0.20 | 3.02 / 3.74 | 3.74 (ff, 0.8 GHz, tap 4) | met |
-| duty_i | 47 to 53 % | 50.24 / 50.49 | 50.16 / 50.35 | 50.27 / 50.24 | 50.49 | met |
-| duty_q | 47 to 53 % | 48.81 / 49.76 | 49.97 / 49.95 | 48.16 / 47.48 | 47.48 (ff, 0.8 GHz) | met |
+| phase_error | <= 4 deg | 0.31 / 0.85 | 0.08 / 0.04 | 0.71 / 0.77 | 0.85 (tt, 0.8 GHz) | met |
+| duty_i | 47 to 53 % | 49.94 / 50.28 | 49.89 / 49.68 | 49.83 / 49.72 | 50.28 | met |
+| duty_q | 47 to 53 % | 49.53 / 49.23 | 49.55 / 49.26 | 49.34 / 49.03 | 49.03 (ff, 0.8 GHz) | met |
 | lock_cycles | <= 32 | 24.5 / 27.5 | 27.5 / 30.5 | 24.5 / 24.5 | 30.5 | met |
 | lock_valid (code_valid) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 | met |
-| lock tap, code (printed) | | 4, 18 / 3, 5 | 3, 9 / 1, 0 | 4, 51 / 4, 12 | | |
-| idd (tt, 0.8 GHz) | <= 3 mA | - / 2.72 | | | 2.72 | met |
-| ipd (ff, 1.98 V, 100 C, clock stopped high and low) | <= 20 uA | | | 17.7 | 17.7 | met |
-| sigma (tt, 0.8 GHz, 30 samples) | <= 1.5 deg | - / 0.81 | | | 0.81 | met |
-| sigma_stretch | <= 1.0 deg (stretch) | - / 0.81 | | | 0.81 | met (stretch) |
-| phase_noise (estimate from .noise, transition estimate, 0.8 GHz) | <= -150 dBc/Hz (stretch) | - / -150.8 | - / -155.9 | - / -148.3 | -148.3 (ff) | missed at ff (stretch, gates nothing) |
-| model_agreement (model against the transistor path at the model's code, 0.8 GHz) | <= 1 deg | - / 0.61 | - / 0.26 | - / 0.02 | 0.61 (tt) | met |
+| lock tap, code (printed) | | 4, 13 / 3, 2 | 3, 6 / 1, 4 | 4, 45 / 4, 0 | | |
+| idd (tt, 0.8 GHz) | <= 3 mA | - / 2.76 | | | 2.76 | met (the architecture's target of 2.7 missed, listed) |
+| ipd (ff, 1.98 V, 100 C, clock stopped high and low) | <= 20 uA | | | 16.8 | 16.8 | met |
+| sigma (tt, 0.8 GHz, 30 samples) | <= 1.5 deg | - / 0.77 | | | 0.77 | met |
+| sigma_stretch | <= 1.0 deg (stretch) | - / 0.77 | | | 0.77 | met (stretch) |
+| phase_noise (estimate from .noise, transition estimate, 0.8 GHz) | <= -150 dBc/Hz (stretch) | - / -149.9 | - / -151.9 | - / -148.6 | -148.6 (ff) | missed at tt and ff (stretch, gates nothing); worse than the last landing at tt and ss, listed |
+| model_agreement (model against the transistor path at the model's code, 0.8 GHz) | <= 1 deg | - / 0.72 | - / 0.68 | - / 0.36 | 0.72 (tt) | met |
 | logic_bench, logic_reset (Icarus around the model, tt, ss and ff parameters) | 0, 0 | | | | 0, 0 | met |
 | flow_violations, flow_setup, flow_hold (ORFS, sky130hd, 200 MHz, 5 % derate) | 0, >= 0, >= 0 | | | | 0, 0.023 ns (slow), 0.098 ns (fast) | met |
 
@@ -64,38 +62,37 @@ architecture's delay-line rules:
 
 | row | limit | figure | status |
 |---|---|---|---|
-| function_ss_tap2, phase_error_ss_tap2 (ss, 0.68 GHz, where the search takes tap 2) | 1; <= 4 deg | 1; 0.31 deg (tap 2, code 2; duty 50.01 / 49.76 %) | met |
-| taps_* (tt, each tap forced and trimmed; tap 4 at 0.6 GHz) | <= 4 deg; 47 to 53 % | phase error 0.72, 1.97, 0.54, 2.07 deg on taps 1 to 4; duty 48.56 to 50.63 % | met |
-| held_residue (30 samples, tap 3, code 5 held) | <= 1 | 0.010 to 0.296 | met |
-| model_fine_mismatch (Dt' - Dt at the model's code, tt, ss, ff) | -8 to +8 ps | -4.50, -5.64, -5.27 ps | met |
-| fine_mismatch (Dt' - Dt on the line in place, tap 3, code 5, tt, ss, ff, 0.8 GHz) | -8 to +8 ps | -4.68, -4.75, -3.83 ps | met |
-| drift_temp_phase_error, drift_temp_duty_i/q (code found at -20 C and held at 100 C and back, tt, ss, ff, 0.5 and 0.8 GHz) | <= 4 deg; 47 to 53 % | 3.99 deg at ff, 0.8 GHz (worst); duty 47.34 to 50.76 % | met |
-| drift_supply_phase_error (code found at 1.62 V and held at 1.98 V and back, tt, 27 C) | <= 4 deg | 15.54 / 21.43 deg at 0.8 / 0.5 GHz | pending (see `signoff/pending`) |
-| drift_supply_duty_i/q | 47 to 53 % | 49.89 to 50.67 % | met |
-| crossings: reach_short, reach_long, no_alias, span, overlap, polarity, power_tap | section 3 rules | R(1, 0) 591 ps at ss; R(4, 63) 1064 ps at ff_cold; R(3, 0) 555 ps at tt | met on the rules deck; see reach_in_place in `signoff/pending` |
-| crossings: step | <= 1 of Dt/2 | 1.06 at ff_rc_high; 0.60 to 0.92 elsewhere | pending (see `signoff/pending`) |
+| function_ss_tap2, phase_error_ss_tap2 (ss, 0.6 GHz, where the search takes tap 2) | 1; <= 4 deg | 1; 0.37 deg (tap 2, code 2; duty 49.52 / 49.45 %), from a separate `signoff sim` run (the CI run still ran this row at 0.68 GHz, where the new line takes tap 1) | met |
+| taps_* (tt, each tap forced and trimmed; tap 1 at 0.9 GHz, tap 4 at 0.5 GHz) | <= 4 deg; 47 to 53 % | phase error 0.90, 0.31, 0.87, 0.30 deg on taps 1 to 4; duty 49.14 to 50.50 % | met |
+| held_residue (30 samples, tap 3, code 2 held) | <= 1 | 0.025 to 0.479 | met |
+| model_fine_mismatch (Dt' - Dt at the model's code, tt, ss, ff) | -8 to +8 ps | -4.11, -5.22, -4.08 ps | met |
+| fine_mismatch (Dt' - Dt on the line in place, tap 3, code 2, tt, ss, ff, 0.8 GHz) | -8 to +8 ps | -4.30, -4.23, -3.52 ps | met |
+| drift_temp_phase_error, drift_temp_duty_i/q (code found at -20 C and held at 100 C and back, tt, ss, ff, 0.5 and 0.8 GHz) | <= 4 deg; 47 to 53 % | 3.36 deg at ss, 0.8 GHz (worst); duty 47.91 to 50.50 % | met |
+| drift_supply_window_phase_error, drift_supply_window_duty_i/q (code found at 1.8 V, held at 1.71 and 1.89 V, tt, 27 C) | <= 4 deg; 47 to 53 % | 3.25 / 3.15 deg at 0.8 / 0.5 GHz; duty 49.29 to 50.30 % | met |
+| drift_supply_phase_error (code found at 1.62 V and held at 1.98 V and back, tt, 27 C) | <= 4 deg | 16.81 / 16.81 deg at 0.8 / 0.5 GHz | pending (see `signoff/pending`) |
+| drift_supply_duty_i/q | 47 to 53 % | 49.91 to 51.74 % | met |
+| crossings: reach_short, reach_long, no_alias, span, step, polarity, power_tap (rules deck on the line in place) | section 3 rules | R(1, 0) 579.0 ps at ss (580); R(4, 63) 1099.6 ps at ff_cold (1080); R(4, 0) 1206 ps at ss (1250); largest step 0.83 of Dt/2 at ff_rc_high; R(3, 0) 594.5 ps at tt | met |
+| crossings: overlap | >= 0 ps | -34, -28, -38 ps at ff, ff_cold, ff_hot_lowv (taps 1 and 2, outside the band); +8 to +182 ps elsewhere | pending (see `signoff/pending`) |
 | pi_quad: phase_error (interp bench, extracted core alone, tt, ss, ff at 0.5 and 0.8 GHz) | <= 4 deg | 0.0017 at most; DRC clean, LVS match | met (SIGNOFF PASS) |
 
 At ff the reverse search stops on tap 4 at 0.8 GHz as well as at 0.5 GHz, because R(4, 0) at ff
-(515 ps) is already shorter than half a period at 0.8 GHz. Taps 2 and 4 start A and C from the
-other rail's falling edge, so the complementary-edge skews of the input buffer and DF1 enter the
-phase error there (RV2): 3.74 deg and 47.48 % on Q at ff and 0.8 GHz are the thinnest margins of
-the macro.
+(621 ps) is already shorter than half a period at 0.8 GHz. Every tap now takes its edges from its
+own rail, so the input buffer's and DF1's complementary-edge skews no longer reach the phase
+error: the worst case is 0.85 deg (tt, 0.8 GHz), where the last landing had 3.74 deg at ff on
+tap 4.
 
 The planted faults, each a patch that signoff applies to a copy: the 90 degree interpolator's
 enable tied high (schematic and drawn core) raises the power-down current past its limit and is
 caught by the ipd row (1103 uA); DF2 without its dummy loads moves Dt' - Dt on the line in place
-from -4.7 to -25.7 ps at tt (-30.1 at ss, -24.1 at ff, `signoff sim` on a patched copy) and is
-caught by fine_mismatch (the model bench's own Dt' - Dt moved from -4.5 to -25.7 ps under the
-same patch when that bench judged the fault); the logic's en synchroniser clocked by the
+from -3.5 to -4.3 ps to -22.5 to -28.5 ps over tt, ss and ff and is caught by fine_mismatch; the logic's en synchroniser clocked by the
 gated clock fails 18 cases of the logic bench; ck90's input lines crossed in the drawn row are
 caught by LVS in the pi_quad configuration.
 
-At ss and 0.8 GHz the search ends on the shortest setting, tap 1 at code 0, with the replica
-about 2.4 ps past half a period, inside the detector's tie zone: the macro has no reach margin
-left there (reach_in_place in `signoff/pending`, and the datasheet). Drift of temperature after
-calibration stays within the limits at every corner; drift of supply does not, and the datasheet
-gives the window (-0.10 to +0.05 V at tt) beyond which cal_recal must be raised.
+At ss and 0.8 GHz the search ends on tap 1, code 4, with the residue at 0.10 of Dt/2, outside the
+detector's tie zone; the rules deck puts the shortest replica in place at 579.0 ps there, 1 ps
+inside its 580 ps rule. Drift of temperature after calibration stays within the limits at every
+corner. Drift of supply holds within 5 % at tt (the window row); over the whole range it does
+not, and the datasheet says when cal_recal must be raised.
 
 ![outputs after lock](doc/top_tt_0p5ghz.png)
 
@@ -111,12 +108,12 @@ the two branches of each interpolator interleaved finger by finger (layout recor
 `doc/layout_pi_quad.md`).
 
 CPU time, one thread: every deck and command bench prints its own CPU seconds last (`cpu_s`),
-and the CI section gives each bench's total from the CI run. A top run takes 310 to 440 s
-(KLU, and the transient stops eight measured periods after lock), a mismatch sample about 31 s,
-the model bench 200 to 300 s a corner, the drift bench 220 to 530 s a run (tt at 0.5 GHz the
-longest, with four lock points), the taps bench 355 s, the noise bench about 75 s a corner, the
-delay-line rules deck about 95 s a corner, the fine bench about 22 s, the flow 314 s. A top-bench
-variant (a make target) still runs its whole window, and none was rerun with KLU.
+and the CI section gives each bench's total from the CI run. In that run a top run took 400 to
+455 s, a mismatch sample about 46 s, the model bench about 420 s a corner, the drift bench 290 to
+900 s a run (tt at 0.5 GHz the longest, with five lock points), the taps bench 496 s, the noise
+bench 80 to 210 s a corner, the delay-line rules deck about 275 s a corner, the fine bench about
+23 s and the flow 444 s. A top-bench variant (a make target) still runs its whole window, and
+none was rerun on this line.
 
 ## Tools and commands
 
@@ -137,6 +134,7 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item s
 | `make logic` | the Icarus bench of the calibration logic alone |
 | `make flow` | the calibration logic through the kit's OpenROAD flow (in `build/flow`) |
 | `make bench-model`, `make bench-drift`, `make drift-window` | the model bench at one corner; the drift bench; the recalibration window (records in `doc/`) |
+| `make supply-breakdown` | the delay line's supply sensitivity by element at one corner (record in `doc/bench_dly_tune.md`) |
 | `make -j7 variants` | the top bench's start-up and control variants at tt and 0.8 GHz (records in `doc/`) |
 | `make datasheet-plots RUN=...` | the datasheet's plots from a sign-off run of vicinal_quad |
 | `make ci-times` | each bench's CPU time in the last `signoff run` of every configuration |
@@ -179,16 +177,17 @@ benches where named.
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
 | input clock frequency | 0.5 | | 0.8 | GHz |
+| supply step that a held code tolerates, tt (5 %) | -0.09 | | +0.09 | V |
 | supply avdd, dvdd | 1.62 | 1.8 | 1.98 | V |
 | temperature | -20 | 27 | 100 | C |
 | calibration clock | | 200 | | MHz |
 | lock time over corners | 24.5 | 27.5 (tt, 0.8 GHz) | 30.5 | calibration clocks |
-| I/Q phase error after calibration, over corners | | 0.49 (tt, 0.8 GHz) | 3.74 | deg |
-| supply current at 0.8 GHz, tt (load flip-flops excluded) | | 2.72 | 3 | mA |
-| power-down current, ff, 1.98 V, 100 C | | 17.7 | 20 | uA |
-| current with en high and the clock stopped, ff (no limit) | | 2190 | | uA |
-| fine delay Dt on the replica chain (ff, tt, ss; delay-line rules deck) | 40 | 51 | 75 | ps |
-| shortest and longest replica R(1, 0) at ss, R(4, 63) at ff_cold (rules deck) | | 591, 1064 | | ps |
+| I/Q phase error after calibration, over corners | | 0.85 (tt, 0.8 GHz) | 0.85 | deg |
+| supply current at 0.8 GHz, tt (load flip-flops excluded) | | 2.76 | 3 | mA |
+| power-down current, ff, 1.98 V, 100 C | | 16.8 | 20 | uA |
+| current with en high and the clock stopped, ff (no limit) | | 2192 | | uA |
+| fine delay Dt on the line in place (ff, tt, ss; delay-line rules deck) | 42 | 54 | 78 | ps |
+| shortest and longest replica R(1, 0) at ss, R(4, 63) at ff_cold (rules deck, in place) | | 579, 1100 | | ps |
 | detector tie zone, tt (block bench) | | 1 | | ps |
 | pi_quad area | | 1805 | | um2 |
 
@@ -199,7 +198,7 @@ benches where named.
 | schematic | inbuf, keeper, dly_stage, tap_mux, dly_fine, pi, saff (xschem, `xschem/`) | simulated at tt, ss, ff and the crossings |
 | schematic | dly_tune, pi_quad, pd, quad_core, vicinal_quad (SPICE, `spice/`) | simulated at tt, ss, ff |
 | RTL | cal_fsm and cal_search (`rtl/`), four taps, recalibration, override, read-back, clock gate | simulated in Icarus around the model and in ngspice through d_cosim |
-| model | real-number model of phase error and duty cycle (`model/vq_model.sv`), parameters from block runs | built; agrees with the transistor path within 0.61 deg at tt, ss and ff (0.8 GHz) |
+| model | real-number model of phase error and duty cycle (`model/vq_model.sv`), parameters from block runs | built; agrees with the transistor path within 0.72 deg at tt, ss and ff (0.8 GHz) |
 | layout | pi_quad (`layout/pi_quad.tcl`, Magic) | drawn, 89.8 x 20.1 um |
 | extraction | pi_quad, C only | simulated in every bench of the whole circuit |
 | DRC | pi_quad (KLayout deck and Magic rules) | clean |
@@ -230,36 +229,37 @@ pytest tests, then `signoff run` on `signoff/crossings.toml`, `signoff/pi_quad.t
 `signoff/pending`. The nominal machine has two cores and CI stops at 120 minutes, so a run is
 budgeted at 180 CPU minutes, split by bench.
 
-`taskset -c 0,1 bash .ci/run` in a clean clone of commit 244dbde (empty HOME, CI=true, the
-locked limits beside the clone) exited 0 after 71.2 minutes of wall time and 141.4 CPU minutes:
-179 pytest tests passed, crossings ended SIGNOFF OPEN (the step row at ff_rc_high, listed),
-pi_quad SIGNOFF PASS, vicinal_quad SIGNOFF OPEN (drift_supply_phase_error, listed), with all four
-planted faults caught. The commit after it changes documents, the datasheet's plots (from that
-run), the project's own rows of `signoff/pending`, and `tools/ci_times.py` with its test (it
-now skips signoff's own log of a fault's rerun, which is no bench run); pytest passed on it, and
-it was not rerun through the whole CI. Each bench's CPU time in that run
-(`make ci-times` in the clone) against its budget and the run of f105e7a, which took 94 minutes
-and 445 CPU minutes on eight cores:
+`taskset -c 0,1 bash .ci/run` in a clean clone of commit ec3d919 (empty HOME, CI=true, the
+locked limits beside the clone, nothing else running on the machine's other cores but one
+`signoff sim` run pinned to another core) exited 0 after 105.4 minutes of wall time and 209.8
+CPU minutes: 192 pytest tests passed, crossings ended SIGNOFF OPEN (the overlap row at the fast
+corners, listed), pi_quad SIGNOFF PASS, vicinal_quad SIGNOFF OPEN (drift_supply_phase_error,
+listed), with all four planted faults caught. This misses the budget: 100 minutes and 180 CPU
+minutes, listed in `signoff/pending`. The commit after it changes documents, the datasheet's
+plots (from that run), the project's own rows of `signoff/pending`, the "about" texts of the
+taps rows, and the frequency of the two ss tap-2 rows (0.68 to 0.6 GHz, because the new line
+takes tap 1 at 0.68 GHz: the CI run gave tap 1, code 18 and 0.30 deg there); that commit was
+not rerun through the whole CI. Each bench's CPU time in that run (`make ci-times` in the clone)
+against its budget and the previous landing's run of 244dbde:
 
-| bench | runs | f105e7a (CPU min) | budget (CPU min) | 244dbde (CPU min) |
+| bench | runs | budget (CPU min) | 244dbde (CPU min) | ec3d919 (CPU min) |
 |---|---|---|---|---|
-| top | 7 | 140 | 75 | 43.6 |
-| mismatch | 30 | 73 | 20 | 15.7 |
-| drift | 6 | about 100 | 30 | 35.3 (over, in `signoff/pending`) |
-| model | 3 | 37 | 12 | 12.4 (over, in `signoff/pending`) |
-| planted faults | 4 | 40 | 5 | 2.4, and the layout fault's LVS (18 s of wall time) |
-| taps | 1 | 55 for these together | 38 for these together | 5.9 |
-| noise | 3 | | | 3.9 |
-| delay-line rules (crossings) | 8 | | | 12.7 |
-| interp (pi_quad) | 6 | | | 0.9 |
-| pwrdn | 2 | | | 1.2 |
-| logic | 1 | | | 0.0 |
-| flow | 1 | | | 5.2 |
-| fine | 3 | | | 1.1 |
-| all benches | | 445 | 180 | 140.4 |
+| top | 7 | 75 | 43.6 | 49.2 |
+| mismatch | 30 | 20 | 15.7 | 23.0 (over) |
+| drift | 6 | 30 | 35.3 | 50.4 (over) |
+| model | 3 | 12 | 12.4 | 20.9 (over) |
+| planted faults | 4 | 5 | 2.4 | 2.5, and the layout fault's LVS |
+| taps | 1 | 38 for these together | 5.9 | 8.3 |
+| noise | 3 | | 3.9 | 6.1 |
+| delay-line rules (crossings) | 8 | | 12.7 | 36.6 |
+| interp (pi_quad) | 6 | | 0.9 | 1.2 |
+| pwrdn | 2 | | 1.2 | 1.6 |
+| logic | 1 | | 0.0 | 0.0 |
+| flow | 1 | | 5.2 | 7.4 |
+| fine | 3 | | 1.1 | 1.2 |
+| all benches | | 180 | 140.4 | 208.3 |
 
-The build, pytest, DRC, LVS and extraction take the other minute. The top bench gained most from
-stopping eight measured periods after lock and from ngspice's KLU solver; the drift and model
-benches run their trim searches on the delay line alone, and the DF2 fault is judged on the fine
-bench. `doc/ci_time.md` shows each change against the old bench on the same netlist and every
-row's figure in both CI runs.
+The rules deck now runs the whole quad_core for each of its twenty points (about 275 CPU s a
+corner against 95), the drift bench has a fifth search and two more paths at tt, and every
+transient carries the bottom-plate nodes and the larger line. The build, pytest, DRC, LVS and
+extraction take the other 1.5 minutes.

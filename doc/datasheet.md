@@ -113,38 +113,37 @@ sky130_fd_sc_hd__dfxtp_1 clock pins and 20 fF. Min and max are over tt (1.8 V, 2
 | input clock frequency | 0.5 | | 0.8 | GHz | |
 | supply avdd, dvdd | 1.62 | 1.8 | 1.98 | V | |
 | temperature | -20 | 27 | 100 | C | |
-| I/Q phase error after calibration | | 0.49 | 3.74 | deg | CI top bench, transistors (max ff, 0.8 GHz) |
-| duty cycle ck0 | 50.16 | 50.49 | 50.49 | % | CI top bench, transistors |
-| duty cycle ck90 | 47.48 | 49.76 | 49.97 | % | CI top bench, transistors (min ff, 0.8 GHz) |
-| I/Q phase-error sigma, tt, 0.8 GHz | | 0.81 | | deg | CI mismatch bench, 30 samples, transistors |
+| I/Q phase error after calibration | | 0.85 | 0.85 | deg | CI top bench, transistors (max tt, 0.8 GHz) |
+| duty cycle ck0 | 49.68 | 50.28 | 50.28 | % | CI top bench, transistors |
+| duty cycle ck90 | 49.03 | 49.23 | 49.55 | % | CI top bench, transistors (min ff, 0.8 GHz) |
+| I/Q phase-error sigma, tt, 0.8 GHz | | 0.77 | | deg | CI mismatch bench, 30 samples, transistors |
 | lock time | 24.5 | 27.5 | 30.5 | cal_clk cycles | CI top bench, transistors |
-| supply current, tt, 0.8 GHz (load flip-flops excluded) | | 2.72 | | mA | CI top bench, transistors |
-| supply current over corners (0.5 to 0.8 GHz) | 1.68 | | 3.87 | mA | CI top bench, transistors (max ff, 0.8 GHz) |
-| power-down current, ff, 1.98 V, 100 C, clock stopped high or low | | 17.7 | | uA | CI pwrdn bench, transistors |
-| current with en high and the clock stopped, ff | | 2190 | | uA | CI pwrdn bench, transistors |
+| supply current, tt, 0.8 GHz (load flip-flops excluded) | | 2.76 | | mA | CI top bench, transistors |
+| supply current over corners (0.5 to 0.8 GHz) | 1.64 | | 3.89 | mA | CI top bench, transistors (max ff, 0.8 GHz) |
+| power-down current, ff, 1.98 V, 100 C, clock stopped high or low | | 16.8 | | uA | CI pwrdn bench, transistors |
+| current with en high and the clock stopped, ff | | 2192 | | uA | CI pwrdn bench, transistors |
 | calibration logic power while searching, 200 MHz | | 1.09 (slow corner) | 1.57 (fast corner) | mW | flow report (OpenROAD, routed, OpenSTA default activity), not in the supply current above |
-| phase-noise floor at 100 MHz offset, 0.8 GHz | | -150.8 (tt) | -148.3 (ff) | dBc/Hz | noise bench, estimate from .noise (below) |
+| phase-noise floor at 100 MHz offset, 0.8 GHz | | -149.9 (tt) | -148.6 (ff) | dBc/Hz | CI noise bench, estimate from .noise (below) |
 
-The thinnest margins are at ff and 0.8 GHz, where the search stops on tap 4: taps 2 and 4 start
-A and C from the other rail's falling edge, so the complementary-edge skews of the input buffer
-and of DF1 enter the phase error (3.74 deg) and Q's duty cycle (47.48 %).
+Every tap takes its edges from its own rail, so the complementary-edge skews of the input buffer
+and of DF1 cancel between I and Q on every tap. The phase error stays within 0.85 deg and both
+duty cycles within 49.0 and 50.3 % at every corner and both frequencies.
 
-At ss and 0.8 GHz the macro is at the end of its reach. It locks on tap 1 at code 0, the
-shortest setting, with the replica about 2.5 ps longer than half a period, which the detector
-reads as a tie (lock_valid is met: the residue is 0.07 of half the fine delay). A slower part or
-a faster clock there ends the search with cal_err. The delay-line rules deck gave R(1, 0) = 591
-ps at ss on its replica chain, but the model bench, which runs the line in place, gives 627 ps.
+At ss and 0.8 GHz the macro locks on tap 1 at code 4 with the residue at 0.10 of half the fine
+delay, outside the detector's tie zone. The shortest replica in place is 579 ps at ss (delay-line
+rules deck on quad_core, with an estimate of the MIM bottom plates), 46 ps short of half a period
+at 0.8 GHz.
 
 Each tap was also forced at tt with a trimmed code (CI taps bench, transistors): phase error
-0.72, 1.97, 0.54 and 2.07 deg on taps 1 to 4 (tap 4 at 0.6 GHz), duty 48.56 to 50.63 %. At ss and
-0.68 GHz, where the search takes tap 2, the phase error was 0.31 deg (CI top bench).
+0.90, 0.31, 0.87 and 0.30 deg on taps 1 to 4 (tap 1 at 0.9 GHz, tap 4 at 0.5 GHz), duty 49.14
+to 50.50 %. At ss and 0.6 GHz, where the search takes tap 2, the phase error was 0.37 deg (a
+separate top-bench run of the same netlist, transistors).
 
 ![phase error and duty cycle over corners](datasheet_corners.png)
 
 The datasheet's plots are made by `tools/plot_datasheet.py` (`make datasheet-plots`) from the
-figures and waveforms of the two-core CI run of commit 244dbde. The electrical figures above
-come from the same run and agree with those of the run of f105e7a to the digits shown, except
-the sigma (0.83 deg before) and the power-down current (16.9 uA before, read through en's edge).
+figures and waveforms of the two-core CI run of commit ec3d919. The electrical figures above
+come from the same run unless a row says otherwise.
 
 ## Calibration
 
@@ -163,10 +162,10 @@ run at tt in CI, extracted core): under 0.2 ps up to 50 ps of spacing, 4 ps at 1
 close; drift of supply pushes Q past that range.
 
 The plot (CI top bench at tt and 0.8 GHz, transistors) shows each trial's setting and the
-residue D - N0 that the detector saw: tap 4 reads late at code 0 (+96 ps), tap 3 early
-(-43 ps), and the code bits then close on code 5. Code 5 read as a tie at +4.7 ps during its
-trial and code 4 read early at -3.6 ps; after lock the residue at code 5 is about 1 ps (0.05 of
-half the fine delay).
+residue D - N0 that the detector saw: tap 4 reads late at code 0 (+202 ps), tap 3 early
+(-15 ps), and the code bits then close on code 2 (codes 31, 15, 7 and 3 late, code 1 early at
+-6.7 ps, code 2 a tie at +3.1 ps). After lock the residue at code 2 is 0.01 of half the fine
+delay.
 
 ## Start-up and control sequences on transistors
 
@@ -187,26 +186,28 @@ code for the clock then running.
 The code is found once, so a later change of temperature or supply moves the replica by dR
 while N0 stays where the input clock puts it. The Q interpolator's spacing then moves from
 Dt' - r to Dt' - r - dR and the phase error picks up E(Dt' - r - dR) - E(Dt). The drift bench
-(transistors, quad_core with the code held; every case is in the drift bench's record) finds the code by the search at
+(transistors, quad_core with the code held; every case is in the drift bench's record; CI run of
+ec3d919) finds the code by the search at
 one end and runs the signal path at the other.
 
 | change after calibration | tt 0.8 / 0.5 GHz | ss 0.8 / 0.5 GHz | ff 0.8 / 0.5 GHz |
 |---|---|---|---|
-| -20 to 100 C or back: phase error (deg) | 1.15 / 3.32 | 2.32 / 3.17 | 3.99 / 3.45 |
-| -20 to 100 C or back: duty Q, farthest from 50 % | 49.61 / 48.17 | 48.81 / 48.94 | 47.34 / 47.91 |
-| 1.62 to 1.98 V or back, 27 C: phase error (deg) | 15.55 / 21.43 | | |
+| -20 to 100 C or back: phase error (deg) | 1.44 / 0.52 | 3.36 / 2.96 | 1.74 / 1.13 |
+| -20 to 100 C or back: duty Q, farthest from 50 % | 49.08 / 49.34 | 47.91 / 48.52 | 49.46 / 49.65 |
+| 1.8 V held at 1.71 and 1.89 V, 27 C: phase error (deg) | 3.25 / 3.15 | | |
+| 1.62 to 1.98 V or back, 27 C: phase error (deg) | 16.81 / 16.81 | | |
 
-The limits hold through the whole temperature range in either direction at every corner, with
-no margin left at ff and 0.8 GHz (3.99 deg, of which 3.60 deg is the static error of tap 4
-there). Supply is another matter. The line's delay moves by 31 to 48 % over 1.62 to 1.98 V
-(R by -192 / +290 ps at 0.8 GHz), far more than the interpolator's linear range of about 70 ps,
-and the phase error reaches 15.6 deg at 0.8 GHz and 21.4 deg at 0.5 GHz. Measured at tt with the
-code found at 1.8 V and 27 C, the limits hold for a supply change of -0.10 V to +0.05 V at both
-frequencies (at 0.8 GHz alone, -0.18 V to about +0.11 V). Beyond it the phase error reached
-4.37 deg at +0.10 V and 7.82 deg at +0.18 V (0.5 GHz). **Raise cal_recal after a supply change
-of more than -0.10 / +0.05 V**, and after any change of the input frequency. The window is
-lopsided because at lock the Q spacing is already 23 to 66 ps, so a rising supply (shorter line)
-pushes it out of the linear range first. The supply window was measured at tt only.
+The limits hold through the whole temperature range in either direction at every corner. Supply
+is another matter. A held code moves the line's delay by -180 to +392 ps over 1.62 to 1.98 V,
+far more than the interpolator's linear range of about 70 ps, and the phase error reaches
+16.8 deg. Within a 5 % step it holds: at tt with the code found at 1.8 V and 27 C, the phase
+error stays within 3.3 deg for 1.71 and 1.89 V at both frequencies (a row of the sign-off).
+Measured once at the other corners with the code found at the corner's own supply, a 0.09 V
+step toward the other end of the range gives 4.8 to 5.0 deg at ss (1.62 to 1.71 V) and 0.4 deg
+at ff (1.98 to 1.89 V). **Raise cal_recal after a supply change of more than 5 % (0.09 V), and
+after any change of the input frequency.** At the slow corner a rise of 0.09 V from 1.62 V is
+already past the limit, and the smaller step that holds there was not measured. The rising side
+is the tight one, because a shorter line pushes the Q spacing out of the linear range first.
 
 ## Input clock requirements
 
@@ -228,16 +229,16 @@ top-bench variants 6 and 7 (whole circuit with the logic, calibration included, 
 against variant 1's 0.55 deg for the clean clock. Duty error agrees with the model (+1.83 deg
 against +1.79 deg for 1 %); the transistors moved by only +0.62 deg for 10 ps of skew against the
 model's +1.38 deg, which we have not explained yet, so the datasheet keeps the model's figure as
-the bound. At ff and 0.8 GHz the macro itself uses 3.74 deg of
-the 4 deg limit, so the limits hold there only for an input duty within about 0.14 % of 50 % and
-clk_n within about 1.8 ps of clk_p's complement at the pins (0.26 deg at 1.8 deg per % and
-0.14 deg per ps). At tt, with 0.49 deg used, the allowance is about 1.9 % or 24 ps. A lane's
+the bound. The variants ran on the previous landing's line, whose taps 2 and 4 read the other
+rail; they were not rerun on this one. The macro itself now uses at most 0.85 deg of the 4 deg
+limit (tt, 0.8 GHz), so the limits hold for an input duty within about 1.7 % of 50 % and clk_n
+within about 22 ps of clk_p's complement at the pins (1.8 deg per % and 0.14 deg per ps). A lane's
 clock distribution must deliver that, or its error adds to the figures above.
 
 ## Mismatch
 
 Thirty fixed-seed mismatch samples at tt and 0.8 GHz (CI mismatch bench, transistors) give a
-phase-error sigma of 0.81 deg, the signal path with the code held at the top bench's lock plus
+phase-error sigma of 0.77 deg, the signal path with the code held at the top bench's lock plus
 the detector's timing offset found by bisection, added per sample. The held code stays within
 0.30 of half the fine delay from N0 in every sample.
 
@@ -246,11 +247,13 @@ the detector's timing offset found by bisection, added per sample. The held code
 ngspice has no periodic noise analysis, so the floor is an estimate from `.noise` of each stage
 of the Q path at its trip point (the phase-noise bench's record has the method). We give two estimates. The first
 integrates each stage's output noise over the whole band and counts a gain that a passing edge
-never has: -138.1, -133.0 and -143.1 dBc/Hz at tt, ss and ff. The second integrates the noise
-current of the devices that drive each node over the node's transition only: -150.8, -155.9 and
--148.3 dBc/Hz (runs build/runs/pn2_*, schematic noise copies, slews from the running circuit with
-the extracted core). The sign-off row reads the second. The stretch goal of -150 dBc/Hz is met
-at tt and ss and missed at ff by 1.7 dB.
+never has: -138.5, -133.1 and -143.5 dBc/Hz at tt, ss and ff. The second integrates the noise
+current of the devices that drive each node over the node's transition only: -149.9, -151.9 and
+-148.6 dBc/Hz (CI noise bench, schematic noise copies, slews from the running circuit with the
+extracted core). The sign-off row reads the second. The stretch goal of -150 dBc/Hz is met at
+ss and missed at tt by 0.1 dB and at ff by 1.4 dB. Against the previous line the floor is 0.9
+dB worse at tt and 4.0 dB worse at ss, and 0.3 dB better at ff; the held code of the running
+circuit also moved (tap 3, code 0 before, code 2 now), and the cause has not been separated.
 
 ## Layout
 
@@ -270,6 +273,6 @@ DRC (KLayout and Magic) is clean and LVS matches. The rest of the macro is not d
 | capacitor banks of cap_mim_m3_1 | a switched MIM bank gives a capacitance that does not depend on the node's voltage, and the unit's spread is a known corner (1.98 to 3.46 fF) |
 | RC stage without the series resistor of the thesis' element (5.2.1): an inverter with a low-Vt pull-down drives the MIM bank directly | the resistor would make part of each stage's delay independent of the supply, but it adds about 24 ps a kohm a stage at ss, and the shortest replica at ss already sits at its 580 ps limit; a resistor-set code step would also follow the resistor and MIM corners while the fine delay follows the transistors. The supply sensitivity is cut in the drivers instead (low-Vt NMOS), and the code found at one supply holds only within a window, stated below |
 | every tap from its own rail, even taps through a NAND with their select; stage 4 stopped by a header while tap 4 is off | reading the other rail put half the input buffer's and the fine delay's complementary-edge skews into the I/Q error; the gated parts keep the 0.8 GHz current within its limit once the MIM bottom plates are counted |
-| disable switches in the interpolators | with the clock stopped and en low no branch drives against another, so power-down draws 17.7 uA at ff |
+| disable switches in the interpolators | with the clock stopped and en low no branch drives against another, so power-down draws 16.8 uA at ff |
 | a fourth stage and tap | the MIM spread makes a tap's span 3.3 times wider at ss than at ff, so three taps cannot reach from 0.5 GHz at ff to 0.8 GHz at ss without the first trial passing a whole period |
 | a clock monitor, recalibration, override and read-back | the search must not start on a missing clock, and a tester must be able to set and read the code |

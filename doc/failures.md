@@ -399,3 +399,13 @@ blocks, pi_quad from its C-only extraction); the CI time record in `doc/` has ea
   delay, so both reaches moved together (ss R(1, 0) 578 ps, ff_cold R(4, 63) 1016 ps). The ratio
   of the two reaches is what has to grow. Fix: full weight on stage 2 adds a unit of span to
   taps 2 to 4 without touching R(1, 0).
+- **Current over its limit once the bottom plates were counted.** With the estimate in place
+  and an inverter on each even tap, the top bench drew 3.15 mA at tt, 0.8 GHz against 3 mA. A
+  short current deck of the line in place put 0.33 mA on the bottom plates and 0.23 mA on the
+  own-rail inverters, which ran while their taps were off. Fix: NANDs with the tap's select in
+  place of the inverters, and a header on stage 4's drivers that only tap 4 turns on, so at the
+  tap-3 lock neither moves (2.76 mA).
+- **Stopping stage 4 with a gate in its path.** A NAND with tap4 ahead of stage 4 stopped it
+  just as well, but its sharp edge into stage 4 shortened tap 4's span, and ff_cold's R(4, 63)
+  fell to 1049 ps against 1080. Fix: the header on the drivers' supply, which leaves the stage's
+  input as it was.
