@@ -308,8 +308,9 @@ the revisions that follow.
        ss, ss_hot and ss_rc_low; low-Vt pull-downs in the stage drivers, the multiplexer and the
        fine delays' output stages bring it there with the bottom plates counted.
      - ``signoff/crossings.toml`` (reach_short, reach_long, no_alias, span, step, overlap) at
-       every corner and crossing; the top bench at ss, 0.8 GHz (tap 1, code 4, residue 0.10 of
-       Dt/2 in the schematic run of this revision).
+       every corner and crossing, with pi_quad from its schematic; the top bench at ss, 0.8 GHz
+       with the extracted core (tap 1, code 4, residue 0.10 of Dt/2), whose search puts R(1, 0)
+       near 607 ps, so the deck must take the extracted core too (listed).
    * - RV13
      - serious
      - A code found at 1.8 V held the limits only from -0.10 to +0.05 V at tt; d ln R / d ln V

@@ -51,7 +51,7 @@ cpinn pinn 0 30f
 
 * DUT: quad_core with the detector on, as during the search. The outputs' flip-flops sit behind
 * the interpolators' output inverters and do not load the line, so they are capacitors here; this
-* reads R within 0.1 ps of the flip-flops themselves at tt in about two thirds of the CPU time.
+* reads R within 0.1 ps of the flip-flops themselves at tt in less CPU time.
 xcore pinp pinn en pd_en tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
 + ck0 ck90 ck180 ck270 early late ref_div vdd 0 vdd 0 quad_core
 cck0 ck0 0 30f

@@ -71,7 +71,7 @@ architecture's delay-line rules:
 | drift_supply_window_phase_error, drift_supply_window_duty_i/q (code found at 1.8 V, held at 1.71 and 1.89 V, tt, 27 C) | <= 4 deg; 47 to 53 % | 3.25 / 3.15 deg at 0.8 / 0.5 GHz; duty 49.29 to 50.30 % | met |
 | drift_supply_phase_error (code found at 1.62 V and held at 1.98 V and back, tt, 27 C) | <= 4 deg | 16.81 / 16.81 deg at 0.8 / 0.5 GHz | pending (see `signoff/pending`) |
 | drift_supply_duty_i/q | 47 to 53 % | 49.91 to 51.74 % | met |
-| crossings: reach_short, reach_long, no_alias, span, step, polarity, power_tap (rules deck on the line in place) | section 3 rules | R(1, 0) 579.0 ps at ss (580); R(4, 63) 1099.6 ps at ff_cold (1080); R(4, 0) 1206 ps at ss (1250); largest step 0.83 of Dt/2 at ff_rc_high; R(3, 0) 594.5 ps at tt | met |
+| crossings: reach_short, reach_long, no_alias, span, step, polarity, power_tap (rules deck on the line in place) | section 3 rules | R(1, 0) 579.0 ps at ss (580); R(4, 63) 1099.6 ps at ff_cold (1080); R(4, 0) 1206 ps at ss (1250); largest step 0.83 of Dt/2 at ff_rc_high; R(3, 0) 594.5 ps at tt | met on the deck (pi_quad schematic); R(1, 0) near 607 ps with the extracted core, see reach_extracted in `signoff/pending` |
 | crossings: overlap | >= 0 ps | -34, -28, -38 ps at ff, ff_cold, ff_hot_lowv (taps 1 and 2, outside the band); +8 to +182 ps elsewhere | pending (see `signoff/pending`) |
 | pi_quad: phase_error (interp bench, extracted core alone, tt, ss, ff at 0.5 and 0.8 GHz) | <= 4 deg | 0.0017 at most; DRC clean, LVS match | met (SIGNOFF PASS) |
 
@@ -90,7 +90,9 @@ caught by LVS in the pi_quad configuration.
 
 At ss and 0.8 GHz the search ends on tap 1, code 4, with the residue at 0.10 of Dt/2, outside the
 detector's tie zone; the rules deck puts the shortest replica in place at 579.0 ps there, 1 ps
-inside its 580 ps rule. Drift of temperature after calibration stays within the limits at every
+inside its 580 ps rule, but it takes pi_quad from its schematic. The search in the CI run read
+tap 1, code 3 at +1.9 ps, which puts R(1, 0) with the extracted core near 607 ps (reach_extracted
+in `signoff/pending`). Drift of temperature after calibration stays within the limits at every
 corner. Drift of supply holds within 5 % at tt (the window row); over the whole range it does
 not, and the datasheet says when cal_recal must be raised.
 

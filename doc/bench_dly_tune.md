@@ -71,7 +71,8 @@ gives wrong currents.
 
 ## Benches
 
-Both decks drive the element pair on the replica chain: inbuf, DT1, DF1, DT2 and DF2 with the
+The rules deck runs quad_core itself (section Own-rail taps and reach in place). The sweep deck
+drives the element pair on the replica chain: inbuf, DT1, DF1, DT2 and DF2 with the
 four interpolators and their flop loads, the detector pins as capacitors, and D carrying dummies
 of DT2's and an interpolator's input. The clock stays low for 1 ns, then runs one period and stays
 high. R = D - P0 is taken on the second rising edge, so it holds DT1's rise, DT2's fall and both
@@ -316,7 +317,10 @@ has, R moved by less than 0.1 ps at tt. R in ps.
 | ff_rc_high | 315 | 440 | 468 | 641 | 1610 | 43 | R(4, 63) +530 | +314 | +27 | 0.83 |
 
 Polarity is right at every point, and the step rule now holds at ff_rc_high (0.83), where it
-missed at 1.06 before. The reach at ss is met with 1.0 ps to spare. The overlap rule misses at
+missed at 1.06 before. The reach at ss is met with 1.0 ps to spare on this deck, which takes
+pi_quad from its schematic. The top bench, with the extracted core, read tap 1, code 3 at +1.9 ps
+at ss and 0.8 GHz (CI run of ec3d919), which puts R(1, 0) in the whole circuit near 607 ps: the
+extracted interpolator inputs load A, B and C more than the schematic's. The overlap rule misses at
 ff, ff_cold and ff_hot_lowv, always between taps 1 and 2: the even-tap NAND puts R(2, 0) about
 60 ps per element after R(1, 0) at the fast corners, more than tap 1's one-unit span. The
 gap lies between R(1, 63) and R(2, 0), near 420 to 436 ps at ff, 393 to 401 ps at ff_cold and

@@ -130,9 +130,10 @@ and of DF1 cancel between I and Q on every tap. The phase error stays within 0.8
 duty cycles within 49.0 and 50.3 % at every corner and both frequencies.
 
 At ss and 0.8 GHz the macro locks on tap 1 at code 4 with the residue at 0.10 of half the fine
-delay, outside the detector's tie zone. The shortest replica in place is 579 ps at ss (delay-line
-rules deck on quad_core, with an estimate of the MIM bottom plates), 46 ps short of half a period
-at 0.8 GHz.
+delay, outside the detector's tie zone. The shortest replica in place is 579 ps at ss on the
+delay-line rules deck (quad_core with pi_quad from its schematic and an estimate of the MIM
+bottom plates). With the extracted pi_quad the search read tap 1, code 3 at +1.9 ps (CI top
+bench), which puts it near 607 ps, 18 ps short of half a period at 0.8 GHz.
 
 Each tap was also forced at tt with a trimmed code (CI taps bench, transistors): phase error
 0.90, 0.31, 0.87 and 0.30 deg on taps 1 to 4 (tap 1 at 0.9 GHz, tap 4 at 0.5 GHz), duty 49.14

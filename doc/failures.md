@@ -221,8 +221,8 @@ come from schematic simulations in ngspice (block benches under `benches/blocks/
   stage at Wn 2.4 / Wp 8.0 um (R(1, 0) 591 ps at ss, 586 ps at ss_hot, rules deck). The shorter
   Dt first brought tap 4 into the band at ss with steps above Dt/2 (R(4, 0) 962 ps with the
   32 fF tap-4 load), so the tap-4 load grew to 71 fF (R(4, 0) 1113 ps at ss, 1011 ps at
-  ss_hot). Still open: at ff_rc_high tap 4's largest step is 1.06 times Dt/2 (delay-line bench
-  record, attempts 11 to 16).
+  ss_hot). At ff_rc_high tap 4's largest step stayed at 1.06 times Dt/2 (delay-line bench record,
+  attempts 11 to 16) until the own-rail line of the fifth landing (0.83).
 - **Probes of the schematic's inner nets in the extracted core.** The first top runs with pi_quad
   from its layout (six corners, about 26 CPU minutes each) ended with "no such vector mix0" and
   no figures, because the bench saved v(xvq.xcore.xpi.xck0.mix), a net of the schematic's
@@ -409,3 +409,10 @@ blocks, pi_quad from its C-only extraction); the CI time record in `doc/` has ea
   just as well, but its sharp edge into stage 4 shortened tap 4's span, and ff_cold's R(4, 63)
   fell to 1049 ps against 1080. Fix: the header on the drivers' supply, which leaves the stage's
   input as it was.
+- **Rules deck with the schematic interpolator core.** The rules deck runs quad_core with pi_quad
+  from its schematic, while the top bench uses the extracted core, whose drawn inputs load A, B
+  and C more. In the CI run of ec3d919 the search at ss and 0.8 GHz read tap 1, code 3 at +1.9 ps
+  and locked on code 4; with about 6.6 ps a code on tap 1 there, R(1, 0) in the whole extracted
+  circuit is near 607 ps, where the rules deck gives 579 ps. Not fixed in this landing: the deck
+  must take the extracted core as the top bench does (listed in signoff/pending).
+
