@@ -14,7 +14,7 @@ from vq import cpu as cpu_time  # noqa: E402
 from vq import measure  # noqa: E402
 from vq import decks  # noqa: E402
 from vq.decks import CODE_BITS, includes, logged, residue_lines, search_lines  # noqa: E402
-from vq.decks import set_code_lines  # noqa: E402
+from vq.decks import alter_code_lines  # noqa: E402
 from vq.decks import snapshot_parents  # noqa: E402
 
 COLD, HOT = -20.0, 100.0
@@ -26,8 +26,9 @@ NOMINAL_SUPPLY, NOMINAL_TEMP = 1.8, 27.0
 WINDOW_STEP = 0.09
 
 # A trial reads the first N0 edge after PROBE_PERIODS, once the line has reached its periodic
-# state, and D's first rise from half a period before it, so it stops one period after the
-# probe. A path settles for SETTLE_PERIODS and is measured over the rest.
+# state, and D's first rise from half a period before it. It halts as soon as both edges have
+# passed, and at the latest one period after the probe. A path settles for SETTLE_PERIODS and is
+# measured over the rest.
 PROBE_PERIODS = 3.5
 PATH_PERIODS = 6
 SETTLE_PERIODS = 4
@@ -42,10 +43,10 @@ class Point:
     def __init__(self, name, supply, temp):
         self.name, self.supply, self.temp = name, supply, temp
 
-    def lines(self):
-        """Control lines around a reset: alterparam must come before it, and option temp after
-        it, because a reset restores the deck's own .temp."""
-        return f"alterparam supply = {self.supply}", f"option temp={self.temp}"
+    def lines(self, fclk):
+        """Control lines that move the deck to this point: its supply (supply_lines) and
+        temperature."""
+        return [*supply_lines(self.supply, fclk), f"option temp={self.temp}"]
 
 
 # measurements
@@ -105,27 +106,27 @@ def worst_duty(values):
 # decks
 
 def tap_lines(vector):
-    """Control lines that force the tap held in a vector."""
+    """Control lines that force the tap held in a vector, at the level of the vector rail."""
     lines = []
     for tap in (4, 3, 2, 1):
-        lines.append(f"let on = {vector} eq {tap}")
-        lines.append(f"alterparam t{tap} = $&on")
+        lines.append(f"let level = ({vector} eq {tap}) * rail")
+        lines.append(f"alter vtap{tap} dc = $&level")
     return "\n".join(lines)
 
 
-def lock_lines(point):
+def lock_lines(point, fclk):
     """cal_fsm's search at one point: taps 4, 3 and 2 tested at code 0 going shorter while D
-    reads late, then the code search on the chosen tap. Leaves tap_NAME and code_NAME."""
-    before, after = point.lines()
-    lines = [f"* lock at {point.name}", before, f"let half = {point.supply / 2}", "let tap_sel = 4",
-             "let zero = 0", set_code_lines("zero")]
+    reads late, then the code search on the chosen tap. Leaves tap_NAME and code_NAME. The
+    trials set taps and code with alter, and the point's supply and temperature carry over from
+    one trial to the next."""
+    lines = [f"* lock at {point.name}", *point.lines(fclk), f"let rail = {point.supply}",
+             f"let half = {point.supply / 2}", "let tap_sel = 4", "let zero = 0",
+             alter_code_lines("zero")]
     for tap in (4, 3, 2):
         lines += [
             f"if tap_sel eq {tap}",
             tap_lines("tap_sel"),
-            "reset",
-            after,
-            *residue_lines(),
+            *residue_lines(stop=True),
             f"echo \"tap test {tap} residue $&residue\"",
             "if residue ge 0",
             f"  let tap_sel = {tap - 1}",
@@ -137,7 +138,7 @@ def lock_lines(point):
         f"let code = {2 ** CODE_BITS - 1}",
         "let best_code = code",
         "let best_residue = 1",
-        search_lines("$&tap_sel", after),
+        search_lines("$&tap_sel", in_place=True),
         f"let tap_{point.name} = tap_sel",
         f"let code_{point.name} = best_code",
         f"echo \"lock_tap_{point.name} = $&tap_sel\"",
@@ -147,23 +148,21 @@ def lock_lines(point):
     return "\n".join(lines)
 
 
-def path_lines(case, lock, point, tap, code):
+def path_lines(case, lock, point, tap, code, fclk):
     """The path at point with the tap and code found at lock held, written to path_CASE.txt."""
-    before, after = point.lines()
     return "\n".join([
         f"* path {case}: {lock.name} code at {point.name}",
-        *[f"alterparam t{k} = {int(k == tap)}" for k in (4, 3, 2, 1)],
-        *[f"alterparam c{k} = {(code >> k) & 1}" for k in range(CODE_BITS)],
-        before,
-        "reset",
-        after,
+        *point.lines(fclk),
+        *[f"alter vtap{k} dc = {point.supply if k == tap else 0}" for k in (4, 3, 2, 1)],
+        *[f"alter vcap{k} dc = {point.supply if (code >> k) & 1 else 0}" for k in range(CODE_BITS)],
         "tran 2p $&t_path 0 10p",
         f"wrdata path_{case}.txt v(ck0) v(ck90) v(xcore.a) v(xcore.b) v(xcore.c) v(xcore.d) v(xcore.n0)",
     ])
 
 
 def sources(fclk, supply):
-    """Parameters, supplies, tap and code levels and the input clock, shared by both decks."""
+    """Parameters, supplies, tap and code levels and the input clock, shared by both decks.
+    supply_lines sets the same sources at another supply."""
     code_params = " ".join(f"c{k}=1" for k in range(CODE_BITS - 1, -1, -1))
     caps = "\n".join(f"vcap{k} cap{k} 0 {{c{k}*supply}}" for k in range(CODE_BITS - 1, -1, -1))
     taps = "\n".join(f"vtap{k} tap{k} 0 {{t{k}*supply}}" for k in (4, 3, 2, 1))
@@ -194,11 +193,25 @@ cclkp clk_p 0 30f
 cclkn clk_n 0 30f"""
 
 
+def supply_lines(supply, fclk):
+    """Control lines that set every source of sources() that follows the supply, except taps
+    and code, with alter. alterparam and a reset would re-read the whole deck, which takes as
+    long as a trial."""
+    period = 1 / fclk
+    clock_p = [0, 0, "100p", supply, period / 2, supply, period / 2 + 100e-12, 0, period, 0]
+    clock_n = [0, supply, "100p", 0, period / 2, 0, period / 2 + 100e-12, supply, period, supply]
+    return [
+        *[f"alter {source} dc = {supply}" for source in ("vavdd", "vdvdd", "vload", "ven")],
+        f"alter @vclkp[pwl] = [ {' '.join(str(value) for value in clock_p)} ]",
+        f"alter @vclkn[pwl] = [ {' '.join(str(value) for value in clock_n)} ]",
+    ]
+
+
 def search_deck(title, fclk, locks, line):
     """One ngspice session: cal_fsm's search at each lock point, on the delay line with the
     loads that it sees in quad_core (line, the text of quad_line)."""
     state = "\n".join(f"let tap_{lock.name} = 0\nlet code_{lock.name} = 0" for lock in locks)
-    body = "\n\n".join(lock_lines(lock) for lock in locks)
+    body = "\n\n".join(lock_lines(lock, fclk) for lock in locks)
     return f"""* drift bench: {title}, searches
 {includes()}
 {sources(fclk, locks[0].supply)}
@@ -222,6 +235,11 @@ let code = {2 ** CODE_BITS - 1}
 let best_code = code
 let best_residue = 1
 let tap_sel = 4
+let rail = {locks[0].supply}
+let half = {locks[0].supply / 2}
+let level = 0
+let t_end = 0
+let edges = 0
 {state}
 
 {body}
@@ -232,7 +250,7 @@ let tap_sel = 4
 
 def path_deck(title, fclk, supply, paths):
     """One ngspice session: the whole quad_core along each path (case, lock, point, tap, code)."""
-    body = "\n\n".join(path_lines(*path) for path in paths)
+    body = "\n\n".join(path_lines(*path, fclk) for path in paths)
     return f"""* drift bench: {title}, paths
 {includes()}
 {sources(fclk, supply)}
@@ -291,6 +309,9 @@ def session(title, fclk, locks, paths, work):
     trials = re.findall(r"(?m)^trial tap \d code ", log)
     if len(trials) != CODE_BITS * len(locks) or re.search(r"(?m)^trial_failed = 1", log):
         raise RuntimeError("search: the search did not measure every trial")
+    halts = len(re.findall(r"condition met: stop", log))
+    if len(re.findall(r"simulation interrupted", log)) != halts:
+        raise RuntimeError("search: a transient was interrupted other than by its stop")
     found = {lock.name: lock_of(log, lock) for lock in locks}
 
     paths = [(f"at_{lock.name}", lock, lock) for lock in locks] + paths

@@ -35,13 +35,17 @@ CODE_BITS = 6
 LINE_CODES = [0, 1, 8, 31, 32]
 TAPS = (1, 2, 3, 4)
 LINE_NODES = ["p0", "n0", "a", "b", "c", "d"]
+# edges of P0 that a line point is read on, counted from the start
+LINE_RISE = 4
+LINE_FALL = 3
 
 # interpolator sweep: spacing (ps) of each period after one period at rest
 PI_SPACINGS = list(range(0, 161, 10))
 # detector sweep: skew D - N0 (ps) of each period after two periods at the first skew, in
 # quarter-ps steps across the thresholds and the tie zone
 PD_SKEWS = list(range(-12, -4)) + [step / 4 for step in range(-16, 17)] + list(range(5, 13))
-PD_SETTLE = 4
+PD_SETTLE = 2
+PD_OFFSET_SETTLE = 4
 # The D source runs ahead of N0's by the delay of its longer chain. A first short run at this
 # lead measures the rest, so that the quarter-ps steps land on the thresholds.
 PD_LEAD = 150e-12
@@ -50,10 +54,25 @@ PD_OFFSET_PERIODS = 8
 PATH_PERIODS = 7
 PATH_SETTLE = 4
 
+# The line and detector decks read no output clock, so each output's four load flip-flops are
+# replaced there by their clock pins' capacitance, 4 x 1.79 fF from the kit's liberty at tt, beside
+# the wire. At tt the line's edges moved by 0.009 ps at most and a line point ran about a fifth
+# faster. The path keeps the flip-flops, since its figures are the outputs' edges.
+CLOCK_PIN_FF = 1.794
+LIGHT_LOADS = f""".subckt ck_load ck vload
+cw ck 0 {20 + 4 * CLOCK_PIN_FF:.1f}f
+.ends ck_load
+xl0 ck0 vload ck_load
+xl90 ck90 vload ck_load
+xl180 ck180 vload ck_load
+xl270 ck270 vload ck_load
+"""
 
-def core_lines(vdd, long_first=False, line=None):
+
+def core_lines(vdd, long_first=False, line=None, loads=decks.LOADS):
     """quad_core with tap and code from parameters t1..t4 and c0..c5, detector gated off; given
-    line (the text of quad_line), the delay line with the loads that it sees there."""
+    line (the text of quad_line), the delay line with the loads that it sees there. loads are
+    the output clocks' loads."""
     taps = "\n".join(f"vtap{k} tap{k} 0 {{t{k}*{vdd}}}" for k in (4, 3, 2, 1))
     caps = "\n".join(f"vcap{k} cap{k} 0 {{c{k}*{vdd}}}" for k in range(CODE_BITS - 1, -1, -1))
     if line:
@@ -72,7 +91,7 @@ vpd pd_en 0 0
 {caps}
 {decks.clock_sources(vdd, long_first)}
 {dut}
-{decks.LOADS}"""
+{loads}"""
 
 
 def setting_lines(tap, code):
@@ -83,8 +102,8 @@ def setting_lines(tap, code):
 
 def line_deck(fclk, vdd, line):
     """Delay line with its loads: every tap at LINE_CODES, one transient each, stopped once D has
-    risen and fallen four times. The stop time is estimated from the replicas already measured on
-    the tap, and a point whose D edges are missing runs again one period longer."""
+    risen four times and fallen three times. The stop time is estimated from the replicas already
+    measured on the tap, and a point whose D edges are missing runs again one period longer."""
     params = " ".join([f"t{k}=0" for k in TAPS] + [f"c{k}=0" for k in range(CODE_BITS)])
     nodes = " ".join(f"v(xcore.{node})" for node in LINE_NODES)
     body = []
@@ -99,7 +118,7 @@ def line_deck(fclk, vdd, line):
             else:
                 estimate = f"zero + 1.3 * slope * {code}"
             body += [
-                f"let t_stop = 4 * period + {estimate} + 300e-12",
+                f"let t_stop = 3.5 * period + {estimate} + 300e-12",
                 setting_lines(tap, code),
                 "let tries = 0",
                 "let found = 0",
@@ -113,7 +132,7 @@ def line_deck(fclk, vdd, line):
                 "  let rises = mean(change gt 0) * length(change)",
                 "  let falls = mean(change lt 0) * length(change)",
                 "  if rises gt 3.5",
-                "    if falls gt 3.5",
+                "    if falls gt 2.5",
                 "      let found = 1",
                 "    end",
                 "  end",
@@ -142,7 +161,7 @@ def line_deck(fclk, vdd, line):
 .csparam half={{{vdd}/2}}
 
 * sources and DUT
-{core_lines(vdd, long_first=True, line=line)}
+{core_lines(vdd, long_first=True, line=line, loads=LIGHT_LOADS)}
 .save {nodes}
 
 * control
@@ -249,7 +268,7 @@ def pd_deck(fclk, vdd, skews, lead):
         n0.append((start, start + period / 2))
         c.append((start + skew * 1e-12 - lead, start + period / 2 + skew * 1e-12 - lead))
     t_stop = (len(skews) + 1.0) * period
-    ck_load = decks.LOADS[:decks.LOADS.index(".ends ck_load") + len(".ends ck_load")]
+    ck_load = LIGHT_LOADS[:LIGHT_LOADS.index(".ends ck_load") + len(".ends ck_load")]
     return f"""* model bench: detector thresholds in its own drive and loads, skew D - N0 stepped every period
 {includes()}
 
@@ -382,13 +401,15 @@ def check_link(node, delay, period):
 
 
 def line_point(waves, period):
-    """Edge times of one delay-line point, in ps, on P0's fourth rising and fourth falling edges.
+    """Edge times of one delay-line point, in ps, on P0's fourth rising and third falling edges.
     Every rail starts low at the operating point, so the nth edge of each belongs to the nth
     like edge of P0. The line needs three periods to reach its periodic state: A's first rise
     came 60 ps late at tt, and R(1, 0) at ss from the third edges was still 1.1 ps above the
-    path's.
-    a..d are against P0's like edge, n0 skews against P0's like edge plus half a period, and
-    p0_duty_shift is P0's high time minus half a period."""
+    path's. The third fall comes half a period before the fourth rise. It lay within 0.09 ps of
+    the fourth at tt and ff, and within 0.76 ps at ss, on tap 4 above code 8 and tap 3 at code 32.
+    a..d are against P0's like edge, n0 skews against P0's like edge plus half a period (on the
+    third rises and the second falls), and p0_duty_shift is P0's high time minus half a period,
+    from the rise before the third fall."""
     time = waves["time"]
     vdd = float(np.max(measure.wave(waves, "xcore.p0")))
     level = vdd / 2
@@ -398,21 +419,28 @@ def line_point(waves, period):
         value = measure.wave(waves, f"xcore.{node}")
         rises[node] = measure.crossings(time, value, level, rising=True)
         falls[node] = measure.crossings(time, value, level, rising=False)
-    p0_rise = nth(rises["p0"], 3, "p0 rise")
-    p0_fall = nth(falls["p0"], 3, "p0 fall")
+    rise_index = LINE_RISE - 1
+    fall_index = LINE_FALL - 1
+    p0_rise = nth(rises["p0"], rise_index, "p0 rise")
+    p0_fall = nth(falls["p0"], fall_index, "p0 fall")
     figures = {}
-    for transition, edges, start in (("rise", rises, p0_rise), ("fall", falls, p0_fall)):
+    for transition, edges, start, index in (("rise", rises, p0_rise, rise_index),
+                                            ("fall", falls, p0_fall, fall_index)):
         previous = start
         for node in ("a", "b", "c", "d"):
-            edge = nth(edges[node], 3, f"{node} {transition}")
+            edge = nth(edges[node], index, f"{node} {transition}")
             check_link(node, edge - previous, period)
             figures[f"{node}_{transition}"] = (edge - start) * 1e12
             previous = edge
-    figures["n0_rise_skew"] = (nth(rises["n0"], 3, "n0 rise") - p0_rise - period / 2) * 1e12
-    # N0's third fall can lie beyond the stop time; the input buffer settles within one edge
+    # N0's fourth rise and third fall can lie beyond the stop time; the input buffer settles
+    # within one edge
+    n0_rise = nth(rises["n0"], fall_index, "n0 rise")
+    figures["n0_rise_skew"] = (n0_rise - nth(rises["p0"], fall_index, "p0 rise")
+                               - period / 2) * 1e12
     n0_fall = nth(falls["n0"], 1, "n0 fall")
     figures["n0_fall_skew"] = (n0_fall - nth(falls["p0"], 0, "p0 fall") - period / 2) * 1e12
-    figures["p0_duty_shift"] = (p0_fall - p0_rise - period / 2) * 1e12
+    p0_high = p0_fall - nth(rises["p0"], fall_index, "p0 rise")
+    figures["p0_duty_shift"] = (p0_high - period / 2) * 1e12
     return figures
 
 
@@ -547,7 +575,7 @@ def block_figures(fclk, vdd, work):
 
     folder, _ = run_deck(pd_deck(fclk, vdd, [0.0] * PD_OFFSET_PERIODS, PD_LEAD), "pd_offset",
                          work)
-    offset = pd_offset(measure.read_wrdata(folder / "pd.txt"), period, PD_SETTLE)
+    offset = pd_offset(measure.read_wrdata(folder / "pd.txt"), period, PD_OFFSET_SETTLE)
     if abs(offset) > period / 4:
         raise MeasureError(f"D lies {offset * 1e12:.0f} ps from N0 in the detector's offset run")
     figures["pd_offset_ps"] = offset * 1e12

@@ -304,13 +304,15 @@ the revisions that follow.
      - serious
      - The rules deck's replica chain gave R(1, 0) = 591 ps at ss where the line in quad_core
        gave 627 ps, so ss at 0.8 GHz locked inside the detector's tie zone.
-     - The rules deck runs quad_core itself and reads R on its inner nodes; R(1, 0) <= 580 ps at
-       ss, ss_hot and ss_rc_low; low-Vt pull-downs in the stage drivers, the multiplexer and the
-       fine delays' output stages bring it there with the bottom plates counted.
+     - The rules deck runs quad_core itself, with pi_quad from its extraction as in the top
+       bench, and reads R on its inner nodes; R(1, 0) <= 580 ps at ss, ss_hot and ss_rc_low;
+       low-Vt pull-downs in the stage drivers, the multiplexer and the fine delays' output stages
+       bring it there with the bottom plates counted, and the fine delays' 3.6 um pull-downs, the
+       multiplexer's 2.5 um pass NMOS and 5.0 um output pull-up win back the 27 ps that the
+       drawn core's input wiring costs.
      - ``signoff/crossings.toml`` (reach_short, reach_long, no_alias, span, step, overlap) at
-       every corner and crossing, with pi_quad from its schematic; the top bench at ss, 0.8 GHz
-       with the extracted core (tap 1, code 4, residue 0.10 of Dt/2), whose search puts R(1, 0)
-       near 607 ps, so the deck must take the extracted core too (listed).
+       every corner and crossing, with the extracted interpolator core (CI_REACH); the top bench
+       at ss, 0.8 GHz (CI_SS08).
    * - RV13
      - serious
      - A code found at 1.8 V held the limits only from -0.10 to +0.05 V at tt; d ln R / d ln V

@@ -1,6 +1,7 @@
 """Tests of the drift bench's measurements and worst-case picks on signals with known answers."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -188,39 +189,94 @@ def test_lock_of_reads_and_checks():
         drift.lock_of(log.replace("= 12", "= nonsense"), lock)
 
 
+def sections(deck):
+    """Each '* lock at NAME' or '* path CASE' section of a deck as (title, the supply of every
+    source that follows it and the temperature at each of its transients)."""
+    state, found = {}, []
+    for line in (line.strip() for line in deck.splitlines()):
+        if line.startswith("* lock at ") or line.startswith("* path "):
+            found.append((line, []))
+        elif line.startswith("alter v") and not line.startswith(("alter vtap", "alter vcap")):
+            state[line.split()[1]] = float(line.split("= ")[1])
+        elif line.startswith("alter @vclk"):
+            corners = line.split("[ ")[1].rstrip(" ]").replace("100p", "1e-10").split()
+            corners = [float(value) for value in corners]
+            state[line.split()[1]] = max(corners[1::2])
+        elif line.startswith("option temp="):
+            state["temp"] = float(line.split("=")[1])
+        elif line.startswith("tran ") and found:
+            found[-1][1].append(dict(state))
+    return found
+
+
 def test_every_transient_runs_at_its_point(monkeypatch, tmp_path):
-    # a reset restores the deck's .temp, so every reset must be followed by the point's option
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     cold, hot = drift.Point("cold", 1.8, -20.0), drift.Point("hot", 1.62, 100.0)
-    search = drift.search_deck("test", FCLK, [cold, hot], LINE)
+    nominal = drift.Point("nominal", 1.8, 27.0)
+    search = drift.search_deck("test", FCLK, [cold, hot, nominal], LINE)
     paths = drift.path_deck("test", FCLK, 1.8, [("at_cold", cold, cold, 3, 12),
                                                 ("at_hot", hot, hot, 4, 5),
-                                                ("temp_up", cold, hot, 3, 12)])
-    for deck, count, cold_count, hot_count in ((search, 2 * (3 + 6), 3 + 6, 3 + 6),
-                                               (paths, 3, 1, 2)):
+                                                ("temp_up", cold, hot, 3, 12),
+                                                ("at_nominal", nominal, nominal, 3, 1)])
+    points = {"cold": cold, "hot": hot, "nominal": nominal, "at_cold": cold, "at_hot": hot,
+              "temp_up": hot, "at_nominal": nominal}
+    sources = ("vavdd", "vdvdd", "vload", "ven", "@vclkp[pwl]", "@vclkn[pwl]")
+    for deck, count in ((search, 3), (paths, 4)):
+        found = sections(deck)
+        assert len(found) == count
+        for title, transients in found:
+            point = points[re.search(r"(?:lock at|path) (\w+)", title).group(1)]
+            assert transients
+            for state in transients:
+                assert state["temp"] == point.temp
+                assert [state[source] for source in sources] == [point.supply] * len(sources)
         lines = [line.strip() for line in deck.splitlines()]
-        resets = [index for index, line in enumerate(lines) if line == "reset"]
-        assert len(resets) == count
-        assert all(lines[index + 1].startswith("option temp=") for index in resets)
-        assert lines.count("option temp=-20.0") == cold_count
-        assert lines.count("option temp=100.0") == hot_count
-        assert "alterparam supply = 1.62" in lines
+        assert "reset" not in lines and not any(line.startswith("alterparam") for line in lines)
+    assert len([run for _, runs in sections(search) for run in runs]) == 3 * (3 + 6)
     assert "avdd 0 dvdd 0 quad_line" in search and "avdd 0 dvdd 0 quad_core" not in search
     assert "avdd 0 dvdd 0 quad_core" in paths and "quad_line" not in paths
     assert "wrdata path_temp_up.txt" in paths
 
 
+def test_supply_lines_follow_the_deck_clock():
+    assert drift.supply_lines(1.62, 800e6) == [
+        "alter vavdd dc = 1.62", "alter vdvdd dc = 1.62", "alter vload dc = 1.62",
+        "alter ven dc = 1.62",
+        "alter @vclkp[pwl] = [ 0 0 100p 1.62 6.25e-10 1.62 7.25e-10 0 1.25e-09 0 ]",
+        "alter @vclkn[pwl] = [ 0 1.62 100p 0 6.25e-10 0 7.25e-10 1.62 1.25e-09 1.62 ]"]
+    # the deck's own clock has the same corners
+    deck = drift.sources(800e6, 1.8)
+    assert "pwl(0 0 {edge} {supply} {period/2} {supply} {period/2+edge} 0 {period} 0) r=0" in deck
+    assert "edge=100p" in deck
+
+
+def test_search_trials_alter_and_halt(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = drift.search_deck("test", FCLK, [drift.Point("cold", 1.8, -20.0)], LINE)
+    lines = [line.strip() for line in deck.splitlines()]
+    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(trans) == 3 + 6
+    assert all(lines[index - 1].startswith("stop when time > $&t_probe") for index in trans)
+    assert all(lines[index + 1] == "delete all" for index in trans)
+    assert not any(line.startswith("alterparam t") or line.startswith("alterparam c")
+                   for line in lines)
+    assert "alter vcap5 dc = $&level" in lines and "alter vtap4 dc = $&level" in lines
+
+
 def test_path_holds_the_code_found():
-    cold, hot = drift.Point("cold", 1.8, -20.0), drift.Point("hot", 1.8, 100.0)
-    lines = drift.path_lines("temp_up", cold, hot, 2, 0b100101).splitlines()
-    assert [line for line in lines if line.startswith("alterparam t")] == [
-        "alterparam t4 = 0", "alterparam t3 = 0", "alterparam t2 = 1", "alterparam t1 = 0"]
-    assert [line for line in lines if line.startswith("alterparam c")] == [
-        "alterparam c0 = 1", "alterparam c1 = 0", "alterparam c2 = 1", "alterparam c3 = 0",
-        "alterparam c4 = 0", "alterparam c5 = 1"]
-    assert lines.index("alterparam supply = 1.8") < lines.index("reset") < lines.index("option temp=100.0")
+    cold, hot = drift.Point("cold", 1.8, -20.0), drift.Point("hot", 1.62, 100.0)
+    lines = drift.path_lines("temp_up", cold, hot, 2, 0b100101, FCLK).splitlines()
+    assert [line for line in lines if line.startswith("alter vtap")] == [
+        "alter vtap4 dc = 0", "alter vtap3 dc = 0", "alter vtap2 dc = 1.62", "alter vtap1 dc = 0"]
+    assert [line for line in lines if line.startswith("alter vcap")] == [
+        "alter vcap0 dc = 1.62", "alter vcap1 dc = 0", "alter vcap2 dc = 1.62",
+        "alter vcap3 dc = 0", "alter vcap4 dc = 0", "alter vcap5 dc = 1.62"]
+    assert (lines.index("alter vavdd dc = 1.62") < lines.index("option temp=100.0")
+            < lines.index("tran 2p $&t_path 0 10p"))
 
 
 def test_trial_reads_one_period_after_the_probe(monkeypatch, tmp_path):

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
+from vq import decks, measure  # noqa: E402
 from vq.measure import MeasureError  # noqa: E402
 
 VDD = 1.8
@@ -42,10 +43,12 @@ def clock(time, first_rise, high, count, start_high=False):
 
 # delay line
 
-def line_waves(delays, first_offset=60e-12, n0_skew=2e-12, duty_shift=-5e-12):
+def line_waves(delays, first_offset=60e-12, n0_skew=2e-12, duty_shift=-5e-12, last_fall=0.0,
+               stop=6.1e-9):
     """P0 rising at 100 ps + k T; a..d follow at the given (rise, fall) delays; the first edge of
-    every node after P0 comes first_offset late, as the sweep's first edge does."""
-    time = np.arange(0, 6.1e-9, STEP)
+    every node after P0 comes first_offset late, as the sweep's first edge does, and the fourth
+    fall of every node last_fall late. The waveforms end at stop."""
+    time = np.arange(0, stop, STEP)
     p0_rises = [100e-12 + k * T for k in range(5)]
     p0_falls = [r + T / 2 + duty_shift for r in p0_rises]
     waves = {"time": time, "v(xcore.p0)": wave(time, p0_rises, p0_falls)}
@@ -54,7 +57,8 @@ def line_waves(delays, first_offset=60e-12, n0_skew=2e-12, duty_shift=-5e-12):
     waves["v(xcore.n0)"] = wave(time, n0_rises[:4], n0_falls, start_high=True)
     for node, (rise, fall) in delays.items():
         rises = [p0_rises[k] + rise + (first_offset if k == 0 else 0) for k in range(4)]
-        falls = [p0_falls[k] + fall + (first_offset if k == 0 else 0) for k in range(4)]
+        falls = [p0_falls[k] + fall + (first_offset if k == 0 else 0) + (last_fall if k == 3 else 0)
+                 for k in range(4)]
         waves[f"v(xcore.{node})"] = wave(time, rises, falls)
     return waves
 
@@ -77,6 +81,41 @@ def test_line_point_skips_the_first_edge():
     early = model.line_point(line_waves(DELAYS, first_offset=0.0), T)
     late = model.line_point(line_waves(DELAYS, first_offset=60e-12), T)
     assert early["d_rise"] == pytest.approx(late["d_rise"], abs=0.05)
+
+
+def test_line_point_reads_the_third_fall():
+    # a fourth fall 30 ps late must not reach the figures
+    figures = model.line_point(line_waves(DELAYS, last_fall=30e-12), T)
+    for node, (rise, fall) in DELAYS.items():
+        assert figures[f"{node}_rise"] == pytest.approx(rise * 1e12, abs=0.05)
+        assert figures[f"{node}_fall"] == pytest.approx(fall * 1e12, abs=0.05)
+
+
+def test_line_point_ends_after_the_fourth_rise():
+    # the deck stops once D has risen four times, before P0's fourth fall
+    stop = 100e-12 + 3 * T + 500e-12
+    waves = line_waves(DELAYS, stop=stop)
+    assert measure.crossings(waves["time"], waves["v(xcore.p0)"], VDD / 2, rising=False).size == 3
+    figures = model.line_point(waves, T)
+    assert figures["d_rise"] == pytest.approx(415.0, abs=0.05)
+    assert figures["p0_duty_shift"] == pytest.approx(-5.0, abs=0.05)
+
+
+def test_line_point_missing_third_fall_fails():
+    waves = line_waves(DELAYS, stop=100e-12 + 2 * T + 500e-12)
+    with pytest.raises(MeasureError):
+        model.line_point(waves, T)
+
+
+def test_light_loads_keep_the_ports_and_drop_the_flip_flops():
+    def lines(text):
+        return [line.split() for line in text.splitlines() if line.strip()]
+    light, full = lines(model.LIGHT_LOADS), lines(decks.LOADS)
+    assert light[0] == full[0]
+    assert [line for line in light if line[0].startswith("xl")] == \
+        [line for line in full if line[0].startswith("xl")]
+    assert not any("dfxtp" in word for line in light for word in line)
+    assert model.LIGHT_LOADS.count("27.2f") == 1
 
 
 def test_line_point_missing_edge_fails():

@@ -156,11 +156,55 @@ def set_code_lines(vector):
     return "\n".join(lines)
 
 
-def residue_lines():
-    """One trial's transient and its residue D - N0 on the last N0 edge. A failed measure keeps
-    its old value, so both edge times are cleared first."""
+def alter_code_lines(vector):
+    """Control lines that set the code sources vcap5..vcap0 from a vector with alter, at the
+    level of the control vector rail, so that no reset is needed."""
+    lines = []
+    for k in range(CODE_BITS):
+        bit = f"floor({vector} / {2 ** k}) - 2 * floor({vector} / {2 ** (k + 1)})"
+        lines.append(f"let level = ({bit}) * rail")
+        lines.append(f"alter vcap{k} dc = $&level")
+    return "\n".join(lines)
+
+
+def stop_lines():
+    """A trial's transient that halts once N0 has risen after t_probe and D has risen within
+    t_window before it or at any time after it, the two edges that the trial reads.
+
+    The halt is the first time point at which both are high, so the transient up to it is the
+    one that runs to t_search. If either edge is missing from what has run, the transient
+    resumes to t_search: N0 high at t_probe or D high for longer than half a period would
+    otherwise halt it before an edge. The deck makes the vectors half, t_end and edges
+    before its first transient."""
     return [
+        "stop when time > $&t_probe when v(xcore.n0) > $&half when v(xcore.d) > $&half",
         "tran 2p $&t_search 0 10p",
+        "delete all",
+        "let t_end = time[length(time) - 1]",
+        "if t_end lt t_search",
+        "  let edges = 0",
+        "  meas tran n0_min min v(xcore.n0) from=$&t_probe",
+        "  if n0_min lt half",
+        "    meas tran t_n0 when v(xcore.n0)=$&half rise=1 from=$&t_probe",
+        "    let t_from = t_n0 - t_window",
+        "    meas tran d_min min v(xcore.d) from=$&t_from",
+        "    if d_min lt half",
+        "      let edges = 1",
+        "    end",
+        "  end",
+        "  if edges eq 0",
+        "    resume",
+        "  end",
+        "end",
+    ]
+
+
+def residue_lines(stop=False):
+    """One trial's transient and its residue D - N0 on the last N0 edge. A failed measure keeps
+    its old value, so both edge times are cleared first. With stop, the transient halts once
+    both edges have passed (stop_lines)."""
+    return [
+        *(stop_lines() if stop else ["tran 2p $&t_search 0 10p"]),
         "let t_n0 = 0",
         "let t_d = 0",
         "meas tran t_n0 when v(xcore.n0)=$&half rise=1 from=$&t_probe",
@@ -176,22 +220,26 @@ def residue_lines():
     ]
 
 
-def search_lines(tap, conditions=""):
+def search_lines(tap, conditions="", in_place=False):
     """Binary search: clear bits from the top, keep a bit set while D reads early (D before N0).
     A failed measure keeps its old value, so both edge times are cleared before each trial.
-    conditions are control lines run after each reset (a reset restores the deck's options)."""
+    conditions are control lines run after each reset (a reset restores the deck's options).
+
+    in_place sets each trial's code with alter (alter_code_lines) instead of alterparam and a
+    reset, which re-reads the whole deck, and halts each trial once its edges have passed
+    (stop_lines). The deck's options, temperature and altered sources then carry over from one
+    trial to the next."""
     lines = []
     for bit in range(CODE_BITS - 1, -1, -1):
-        lines += [
-            f"* bit {bit}",
-            f"let trial = code - {2 ** bit}",
-            set_code_lines("trial"),
-            "reset",
-        ]
+        lines += [f"* bit {bit}", f"let trial = code - {2 ** bit}"]
+        if in_place:
+            lines.append(alter_code_lines("trial"))
+        else:
+            lines += [set_code_lines("trial"), "reset"]
         if conditions:
             lines.append(conditions)
         lines += [
-            *residue_lines(),
+            *residue_lines(stop=in_place),
             f"echo \"trial tap {tap} code $&trial residue $&residue\"",
             "if abs(residue) lt abs(best_residue)",
             "  let best_residue = residue",

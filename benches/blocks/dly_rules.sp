@@ -8,13 +8,14 @@ dly_tune rules on the line in place in quad_core: reach, aliasing, span and step
 .include ../../build/sch/pi.spice
 .include ../../build/sch/saff.spice
 .include ../../spice/dly_tune.spice
+* pi_quad: signoff replaces this with the core's C-only extraction, as in the top bench
 .include ../../spice/pi_quad.spice
 .include ../../spice/pd.spice
 .include ../../spice/quad_core.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * options
-.options method=gear klu
+.options method=gear klu bypass=1
 
 * parameters
 * fclk (Hz) is given by the caller; the records use 0.5 GHz, where every code settles. A default

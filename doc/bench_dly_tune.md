@@ -329,6 +329,70 @@ signoff/pending. A larger inverter closes it only by loading stage 2 and giving 
 reach at ff_cold (attempt 25), and tri-state selection closes it by giving up the short reach
 (attempt 24).
 
+## Reach with the extracted interpolator core
+
+The rules deck now takes pi_quad from its C-only extraction, as the top bench does
+(`[[cell]]` in signoff/crossings.toml). On the line above that moved R(1, 0) at ss from 579 to
+606.5 ps: each drawn input of the core adds about 5.4 fF of wire (1.9 fF of it to vss, 0.9 fF to
+its neighbour input) to A, A', B, B', C and C', which sit on the path of R three times. Per
+segment at ss, tap 1, code 0 (ps): stage 77, pass gate 52, output inverter 96 (A rising) in
+DT1, 70 in DF1 (B' falling), then 101, 75 and 57 in DT2 and 78 in DF2 (D rising).
+
+Attempts on the short copy of the rules deck with the extracted core (taps 1 to 4 at codes 0
+and 63 and tap 4 across 55 to 56, 0.5 GHz, `tools/run_block.py`). Each changes the line of
+attempt 30 unless named. R in ps, Dt at ss / ff_cold.
+
+| attempt | change | ss R(1, 0) | ss R(4, 0) | ff_cold R(4, 63) | Dt | outcome |
+|---|---|---|---|---|---|---|
+| 30 | the line above, core extracted | 607 | 1234 | 1114 | 84 / 47 | reach at ss misses by 27 |
+| 31 | multiplexer output inverter 6.0 / 3.6 um a finger | 612 | 1246 | 1120 | 83 / 46 | the pass gates drive the larger gate slower |
+| 32 | fine delays 10 / 3.0 um | 592 | 1219 | 1105 | 76 / 41 | Dt falls with R |
+| 33 | fine delays 12 / 3.6 um | 584 | 1211 | 1101 | 70 / 38 | Dt at the fast corners too small for the step rule |
+| 34 | fine-delay pull-up 12 um alone | 607 | 1233 | 1114 | 69 / 37 | only Dt moves |
+| 35 | pass-gate PMOS 6.0 um | 619 | 1260 | 1128 | 83 / 46 | the wider drains load the stage nodes |
+| 36 | output inverter 3.0 / 1.8 um a finger | 616 | - | - | 87 | slower |
+| 37 | fine-delay pull-down 3.6 um | 586 | - | - | 86 | the low switching point takes A's slow rise early; Dt holds |
+| 38 | stage driver PMOS 5.6 or NMOS 2.0 um | 604 / 600 | - | - | 85 | with 37, the NMOS costs the long reach (1055) |
+| 39 | pass-gate NMOS 2.0 um | 599 | - | - | 85 | -8 |
+| 40 | detector gates as nand2_2 and inv_4 | 595 | - | - | 81 | rejected: nand2_4 was chosen for the detector's offset under mismatch (detector record) |
+| 41 | 37 at 4.8 um with 39 | 570 | 1203 | 1097 | 88 / 49 | every rule met, but the fine delays' skew took the outputs' duty cycle to 48.1 % at tt, 0.8 GHz (idd 2.91 mA) |
+| 42 | 37 with 39 | 578 | 1211 | 1101 | 87 / 48 | 2 ps to spare |
+| 43 | 42 with the output inverter's PMOS 5.0 or 6.0 um | 576 / 577 | 1212 | 1102 | 88 / 48 | -2 |
+| 44 | 43 (5.0 um) with pass-gate PMOS 3.0 and NMOS 2.5 to 3.0 um | 572 to 574 | 1203 to 1212 | 1096 to 1099 | 89 / 49 | -4 |
+| 45, kept | 43 (5.0 um) with pass-gate NMOS 2.5 um | 573 | 1214 | 1103 | 88 / 49 | reach met at ss with 7 ps to spare |
+| 46 | 45 with a cross-coupled inverter pair (1.0 / 0.42 or 2.0 / 0.84 um) on the fine delays' outputs; the same on fine delays at 2.4 um | 582 / 590; 612 | 1223 / 1231 | 1109 / 1116 | 89 / 52 | slower, and B's skew (37 ps at ss) falls by 2 to 4 ps only |
+
+Widening a transistor of the line mostly moves load onto the node before it, so attempts 31 to
+36 gain little or lose. What works is the switching point of the fine delays: A rises slowly
+(96 ps at ss, through the heaviest load of the line), and a stronger low-Vt pull-down takes it
+early. The same skew shortens B's high phase, and every output's duty cycle falls by half of it
+(the delay line's own skews cancel between the rails, the fine delay's do not), so the pull-down
+stops at 3.6 um. A larger lock code at tt follows from the faster line (tap 3, code 5 against
+code 2), and with it more current: 2.93 mA against 2.76 at tt, 0.8 GHz (top bench, `signoff
+sim`, limit 3 mA). At ss, 0.8 GHz the duty cycle is 47.77 / 48.13 % and the phase error
+1.79 deg (tap 1, code 9), against 49.68 / 49.26 % and 0.04 deg before: the limits hold, the
+50 +- 1.5 % aim of the own-rail line does not at ss (listed in signoff/pending).
+
+Rules deck with the kept netlist (attempt 45), in place with the extracted interpolator core,
+0.5 GHz, one `signoff sim signoff/crossings.toml dly --corner CORNER` run a corner. R in ps.
+
+| corner | R(1, 0) | R(2, 0) | R(3, 0) | R(4, 0) | R(4, 63) | Dt | span margin | overlap margin | largest chosen step / (Dt/2) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 391.5 | 551 | 587 | 813 | 1798 | 61 | +543 | +0.3 | 0.60 |
+| ss | 573.1 | 801 | 856 | 1215 | 3155 | 88 | +264 | +173 | 0.67 |
+| ff | 306.4 | 433 | 456 | 622 | 1151 | 48 | +721 | -38.3 | 0.43 |
+| ss_hot | 562.7 | 790 | 841 | 1177 | 2930 | 78 | +399 | +86 | 0.68 |
+| ff_cold | 281.1 | 397 | 421 | 578 | 1102 | 48 | +725 | -31.7 | 0.40 |
+| ff_hot_lowv | 391.3 | 551 | 580 | 792 | 1475 | 60 | +758 | -44.6 | 0.44 |
+| ss_rc_low | 568.7 | 792 | 842 | 1162 | 2251 | 87 | +866 | +3.7 | 0.41 |
+| ff_rc_high | 308.3 | 436 | 462 | 642 | 1615 | 48 | +312 | +22.8 | 0.74 |
+
+Every reach holds in place with the extracted core: R(1, 0) at most 573.1 ps at ss, ss_hot and
+ss_rc_low (limit 580), R(4, 63) at least 1102 ps at ff and ff_cold (limit 1080), R(4, 0) 1215 ps
+at ss (below 1250). Polarity is right at every point. The step rule holds everywhere (0.74 at
+ff_rc_high). The overlap between taps 1 and 2 still misses at ff, ff_cold and ff_hot_lowv, by a
+little more than before, and its margin at tt fell from +8 to +0.3 ps.
+
 ## Supply sensitivity by element
 
 The replica R = D - P0 moves far more with the supply than planned (Drift bench records,

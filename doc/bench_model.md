@@ -48,8 +48,10 @@ and the parents copied once at the start, and runs in its own folder under $SIGN
 
 - line: quad_core with the detector gated off (pd_en low), so the delay line sees its own loads
   (DF2 its dummy loads among them). Each tap runs at codes 0, 1, 8, 31 and 32 in one session,
-  one transient a point, stopped once D has risen and fallen four times. The first high phase
-  of the input clock lasts a whole period, and the figures come from the fourth edges.
+  one transient a point, stopped once D has risen four times and fallen three times. The first
+  high phase of the input clock lasts a whole period, and the figures come from the fourth
+  rising and the third falling edges. The output clocks' flip-flops are replaced by their clock
+  pins' capacitance here, since no output clock is read.
 - pi: pi_quad alone, each input from a two-inverter bench driver with 16 fF, I and Q stepped
   together through spacings of 0 to 160 ps, one period a spacing, in one transient.
 - pd: pd driven as in quad_core. N0 and P0 come from an inbuf copy on the top bench's clock
@@ -57,8 +59,8 @@ and the parents copied once at the start, and runs in its own folder under $SIGN
   from a dly_fine copy behind one DT2 stage at code 0 and its tap multiplexer on tap 1, with
   DF2's dummy loads and 3 fF. A first run of eight periods measures D - N0, and the sweep's
   sources are shifted by it. The sweep then steps D - N0 from -12 to +12 ps, by 0.25 ps from -4
-  to +4 ps and by 1 ps outside, after four periods at the first step. The skew is taken at the
-  detector's pins.
+  to +4 ps and by 1 ps outside, after two periods at the first step. The skew is taken at the
+  detector's pins. The Q interpolator copies drive the same capacitive loads as the line run.
 - model: `tools/fit_model.py` turns the figures into the parameters, and Icarus runs
   vq_model_top with cal_fsm.
 - path: quad_core at the model's tap and code with the detector gated off, seven periods, the

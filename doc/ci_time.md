@@ -72,6 +72,131 @@ window used to end at the midpoint of en's rising edge, so it took in the charge
 couples into the supply. It now ends where en leaves its low level (design failures, power-down
 current).
 
+### Model bench: shorter line points and lighter output loads
+
+Three changes cut the model bench's block runs. The line run reads each point's falling edges on
+P0's third fall instead of its fourth, so a point stops half a period earlier, after D's fourth
+rise (109.6 instead of 122.1 ns of simulated time over the 20 points at tt). The line and
+detector decks replace each output's four load flip-flops by their clock pins' capacitance
+(4 x 1.79 fF beside the 20 fF wire), since neither deck reads an output clock. The detector
+sweep starts after two periods at its first skew instead of four. The path keeps its flip-flops
+and its seven periods, and every tap, code, spacing and skew stays.
+
+In a hand run at tt (tap 1 at code 0, tap 3 at code 0, tap 4 at code 32) the capacitive loads
+moved the line's edges by 0.009 ps at most. Read from the stored waveforms of the CI run of ec3d919, the third fall lies within 0.09 ps
+of the fourth at tt and ff on every point, and within 0.76 ps at ss, where tap 4 above code 8
+and tap 3 at code 32 have not settled by then. The search tests tap 4 only at code 0 at
+0.8 GHz, and no figure of a row moved by more than 0.005 deg or 0.04 ps.
+
+The runs are `signoff sim signoff/vicinal_quad.toml model --corner C --at fclk=800e6 -j 1` on
+this revision's netlist (schematic blocks, pi_quad from its extraction). The old tt run
+(model_base_tt) and the new one (model_new_tt) ran on the same shared machine. The old ss
+figures come from the CI run of ec3d919 on the same netlist, whose CPU times were taken on two
+cores, so the ss pair compares figures only.
+
+| corner | figure | old | new |
+|---|---|---|---|
+| tt | model tap, code | 3, 2 | 3, 2 |
+| tt | err_deg (model_agreement) | 0.722504 deg | 0.722804 deg |
+| tt | model_fine_mismatch | -4.106 ps | -4.094 ps |
+| tt | model phase error, duty I / Q | 0.1438 deg, 50.2548 / 49.8769 % | 0.1435 deg, 50.2574 / 49.8801 % |
+| tt | model residue | -0.852 ps | -0.846 ps |
+| tt | detector early, late threshold | 4.931, -2.030 ps | 4.931, -2.030 ps |
+| tt | path figures | 0.866304 deg, 50.1187 / 49.0897 % | identical |
+| tt | worst move of a fitted parameter | | 0.065 ps (Dx2 falling, tap 3, code-0 term, 242.69 to 242.75 ps) |
+| tt | CPU s: line, pi, pd_offset, pd, path | 397, 24, 24, 150, 40 | 232, 14, 18, 128, 44 |
+| tt | CPU s: whole bench (cpu_s) | 634 | 435 |
+| ss | model tap, code | 1, 4 | 1, 4 |
+| ss | err_deg (model_agreement) | 0.675946 deg | 0.680946 deg |
+| ss | model_fine_mismatch | -5.223 ps | -5.259 ps |
+| ss | model phase error, duty I / Q | -0.6207 deg, 50.3974 / 50.3883 % | -0.6257 deg, 50.3927 / 50.3851 % |
+| ss | model residue | 3.470 ps | 3.517 ps |
+| ss | detector early, late threshold | 8.625, 2.540 ps | 8.620, 2.534 ps |
+| ss | path figures | 0.0552457 deg, 49.3378 / 48.9267 % | identical |
+| ss | worst move of a fitted parameter | | 0.20 ps (Dx2 falling, tap 4, odd term, -1.48 to -1.69 ps) |
+
+The path and pi decks did not change, and their CPU times moved by 10 to 40 % between the two tt
+runs, so only the line deck's cut (42 %) stands well above the machine's spread. Scaled onto the
+CI run's decks at tt (265, 93, 14, 11 and 25 s), the bench comes to about 300 CPU s a corner and
+15 CPU minutes for its three runs, against 20.9 before and a budget of 12. The rest of the way
+needs levers that move figures. A point read on the third rises moves R by up to 0.18 ps at tt
+and 4.2 ps at ss (tap 4, code 32), and a time step of 20 ps instead of 10 moved the line's edges by
+up to 3.8 ps. The detector sweep could stop a few periods after its last flip. From the thresholds of the CI
+run that saves 4 to 26 % of that deck by corner, but the sweep would no longer show that neither
+output flips back above it, so we left it.
+
+### Drift: trials without a reset
+
+The drift bench used to set each trial's tap and code with alterparam and a reset, and did the
+same for the supply at each lock point and path. A reset re-reads the whole deck. The bench now
+sets those sources with alter, including the corners of the input clock's pwl, and sets the
+temperature with option temp, so neither session resets. A trial of the search also halts at the
+first time point after its probe where N0 and D are both high, instead of running a whole period
+past the probe. It checks that the rises of N0 and D that it reads lie in the part that has run,
+and if one does not it resumes to the old end. The transient up to a halt is the same one that
+used to run to the end, so no residue moves. The probe stays at 3.5 periods and paths keep their
+six periods.
+
+Each row below compares the two benches on this revision's netlist, as vicinal_quad.toml simulates
+it (schematic blocks, pi_quad from its C-only extraction). At tt and ss, 0.8 GHz both benches ran
+under `signoff sim` on this machine. At tt, 0.5 GHz the old figures come from the last two-core CI
+run, whose netlist files are byte-identical to this revision's.
+
+| corner | figure | old bench | new bench |
+|---|---|---|---|
+| tt, 0.8 GHz | tap / code at cold, hot, low, high, nominal | 3/3, 3/0, 1/31, 3/11, 3/2 | the same |
+| | lock residues | 3.519, -4.134, -1.504, -3.254, 0.065 ps | the same, and all 41 trial residues of the search log |
+| | temperature row | 1.4402 deg, 50.283 / 49.083 % | the same |
+| | supply row | 16.809 deg, 50.507 / 51.288 % | the same |
+| | window row | 3.2519 deg, 50.3 / 49.289 % | the same, with every printed figure of the 11 cases; path waveforms within 1 pV |
+| | CPU s (search / path) | 1109.5 (783.5 / 325.4) | 817.5 (540.2 / 276.6) |
+| ss, 0.8 GHz | tap / code at cold, hot | 1/3, 1/6 | the same, and all 18 trial residues |
+| | temperature row | 3.3607 deg, 49.62 / 47.908 % | the same, with every printed figure |
+| | CPU s (search / path) | 404.0 (284.2 / 119.3) | 320.4 (242.3 / 77.7), and 419.9 (304.1 / 115.4) in a second run |
+| tt, 0.5 GHz | tap / code at cold, hot, low, high, nominal | 4/13, 4/12, 4/1, 4/23, 4/13 (CI run) | the same, and all 35 trial residues |
+| | rows: temperature, supply, window | 0.523, 16.805, 3.1457 deg; duty 49.85 / 49.34, 49.912 / 51.741, 49.925 / 49.614 % | the same, with every printed figure of the 11 cases |
+| | CPU s (search / path) | 899.8 (589.7 / 309.6) on the CI machine | 1290.4 (786.6 / 503.1) on this machine, not comparable |
+
+CPU seconds on this shared machine vary widely between runs. The same new deck at ss, 0.8 GHz took
+320 s in one run and 420 s in another, and the old bench took 404 s between them. So we estimate
+the saving from counts instead. Under signoff's start-up file a reset costs about 2 s: a search
+deck that only loads took 3.7 s, and the same deck with three resets took 9.7 s. A halted trial
+runs 527 of the 619 time points of a full one (tt, 0.8 GHz, -20 C, tap 4, code 0). At tt, 0.8 GHz that
+removes 52 resets and about 15 % of the search's transient a run, so we expect the drift bench
+to take about a fifth less CPU time in CI, some 40 of its 50.4 minutes. That still misses its
+budget of 30.
+
+The obvious next lever, an earlier probe, moves residues. We read the residue at the N0 edges
+after 2.5 and 3.5 periods in the same transients of all 41 trials at tt, 0.8 GHz. The residue
+after 2.5 periods is later by 0.03 to 0.53 ps, and by 0.03 to 0.33 ps on the code trials. No code
+would change at that corner, but the lock residues printed in the rows would move by up to 0.33
+ps, so an earlier probe has to be shown at every corner before it is taken. We did not make that
+change here.
+
+### ngspice's bypass
+
+`bypass=1` lets ngspice skip a device's model evaluation while its terminal voltages have not
+moved since the last iteration. It now stands in the `[spice]` options of vicinal_quad.toml, so
+every bench of that configuration takes it, and in the rules deck's own options. Each pair below
+ran on the same netlist (the delay line with 3.6 um fine-delay pull-downs, pi_quad extracted) at
+the same time on this shared machine, under `signoff sim`.
+
+| bench, corner | figure | without | with |
+|---|---|---|---|
+| top, tt, 0.8 GHz | tap / code, lock clocks | 3 / 5, 27.536 | the same |
+| | phase error, duty I / Q, idd | 0.0636 deg, 49.002 / 48.583 %, 2.9311 mA | 0.0643 deg, 49.000 / 48.583 %, 2.9314 mA |
+| | CPU s | 637.6 | 514.2 |
+| top, ss, 0.8 GHz | tap / code, lock clocks | 1 / 9, 30.542 | the same |
+| | phase error, duty I / Q, idd | 1.7891 deg, 47.767 / 48.126 %, 2.8162 mA | 1.7915 deg, 47.768 / 48.126 %, 2.8166 mA |
+| | CPU s | 598.4 | 563.6 |
+| noise, tt | phase-noise floor | -149.3 dBc/Hz | -149.3 dBc/Hz, slew rates within 0.02 % |
+| rules deck, tt | R(1, 0), R(4, 63), overlap margin | 391.469, 1798.31, 0.321 ps | 391.456, 1798.15, 0.288 ps |
+| rules deck, ss | R(1, 0), R(4, 63), step ratio | 573.093, 3154.72 ps, 0.6662 | 573.088, 3154.58 ps, 0.6652 |
+
+Every figure stays within 0.003 deg, 0.002 % and 0.2 ps. The top bench took 6 to 19 % less CPU
+time. The rules deck's times (367 and 451 s without, 389 and 393 s with) moved both ways on the
+loaded machine, so they show no saving by themselves.
+
 ## The CI run
 
 `taskset -c 0,1 bash .ci/run` in a clean clone of commit 244dbde, with an empty HOME, CI=true

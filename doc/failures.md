@@ -409,10 +409,20 @@ blocks, pi_quad from its C-only extraction); the CI time record in `doc/` has ea
   just as well, but its sharp edge into stage 4 shortened tap 4's span, and ff_cold's R(4, 63)
   fell to 1049 ps against 1080. Fix: the header on the drivers' supply, which leaves the stage's
   input as it was.
-- **Rules deck with the schematic interpolator core.** The rules deck runs quad_core with pi_quad
-  from its schematic, while the top bench uses the extracted core, whose drawn inputs load A, B
-  and C more. In the CI run of ec3d919 the search at ss and 0.8 GHz read tap 1, code 3 at +1.9 ps
-  and locked on code 4; with about 6.6 ps a code on tap 1 there, R(1, 0) in the whole extracted
-  circuit is near 607 ps, where the rules deck gives 579 ps. Not fixed in this landing: the deck
-  must take the extracted core as the top bench does (listed in signoff/pending).
+- **Rules deck with the schematic interpolator core.** The rules deck ran quad_core with pi_quad
+  from its schematic, while the top bench uses the extracted core, whose drawn inputs add about
+  5.4 fF of wire to each of A, A', B, B', C and C'. In the CI run of ec3d919 the search at ss and
+  0.8 GHz read tap 1, code 3 at +1.9 ps and locked on code 4, which put R(1, 0) in the whole
+  circuit near 607 ps where the deck gave 579 ps. Fix: the deck takes the extracted core as the
+  top bench does (606.5 ps at ss on the landed line). The line then won back 34 ps at ss without
+  losing the long reach: low-Vt pull-downs of 3.6 um in the fine delays, whose low switching
+  point takes A's slow rising edge early, 2.5 um pass NMOS in the multiplexer and a 5.0 um
+  pull-up in its output inverter. Wider transistors alone do not help, because every node of the
+  line is loaded mostly by the next stage's gates (delay-line record, attempts 30 to 46).
 
+- **Reach bought with the outputs' duty cycle.** A 4.8 um low-Vt pull-down in the fine delays
+  met the reach at ss with 10 ps to spare, but its low switching point shortens B's high phase,
+  and half of that reaches every output: 48.63 / 48.08 % at tt, 0.8 GHz (top bench). The delay
+  line's own skews cancel between the rails, the fine delay's do not. Fix: 3.6 um, with the
+  multiplexer's pass NMOS and output pull-up making up the rest (49.00 / 48.58 % at tt). At ss
+  the duty cycle still falls to 47.77 %, inside the limit, and that is listed.
