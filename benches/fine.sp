@@ -1,4 +1,4 @@
-* vicinal-quad fine-delay bench: DF1 and DF2 in place at tap 3, code 5, detector gated off
+* vicinal-quad fine-delay bench: DF1 and DF2 in place at tap 3, code 2, detector gated off
 
 * includes
 .include ../spice/quad_core.spice
@@ -40,7 +40,7 @@ rclkn clk_n_src clk_n 200
 cclkp clk_p 0 30f
 cclkn clk_n 0 30f
 
-* enable, detector gated off, tap 3 and code 5 (the top bench's lock at tt, 0.8 GHz)
+* enable, detector gated off, tap 3 and code 2 (the top bench's lock at tt, 0.8 GHz)
 ven en 0 {vdd}
 vpd pd_en 0 0
 vtap4 tap4 0 0
@@ -50,9 +50,9 @@ vtap1 tap1 0 0
 vcap5 cap5 0 0
 vcap4 cap4 0 0
 vcap3 cap3 0 0
-vcap2 cap2 0 {vdd}
-vcap1 cap1 0 0
-vcap0 cap0 0 {vdd}
+vcap2 cap2 0 0
+vcap1 cap1 0 {vdd}
+vcap0 cap0 0 0
 
 * DUT
 xcore clk_p clk_n en pd_en tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0

@@ -26,7 +26,7 @@ from vq.decks import includes, snapshot_parents  # noqa: E402
 # Typical lock code at 0.8 GHz (tap 1 to 4, code): from the top bench at tt, 0.8 GHz (lock_tap,
 # lock_code) on the same netlist
 LOCK_TAP = 3
-LOCK_CODE = 5
+LOCK_CODE = 2
 
 # The held path creeps by a few thousandths of a degree a period after its start-up: two settling
 # periods and the worst of the next three stay within 0.02 deg of four and the worst of eight

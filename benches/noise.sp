@@ -39,7 +39,7 @@
 .csparam sweep_low={0.3 + 5m*floor((0.4*vdd - 0.3)/5m)}
 .csparam sweep_high={0.3 + 5m*ceil((0.6*vdd - 0.3)/5m)}
 
-* running circuit for the slew rates: code held at tap 3, code 5 (the typical lock at 0.8 GHz)
+* running circuit for the slew rates: code held at tap 3, code 2 (the typical lock at 0.8 GHz)
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 vload vload 0 {vdd}
@@ -52,9 +52,9 @@ vt1 tap1 0 0
 vc5 cap5 0 0
 vc4 cap4 0 0
 vc3 cap3 0 0
-vc2 cap2 0 {vdd}
-vc1 cap1 0 0
-vc0 cap0 0 {vdd}
+vc2 cap2 0 0
+vc1 cap1 0 {vdd}
+vc0 cap0 0 0
 vclkp clk_p_src 0 pwl(0 0 {edge} {vdd} {period/2} {vdd} {period/2+edge} 0 {period} 0) r=0
 vclkn clk_n_src 0 pwl(0 {vdd} {edge} 0 {period/2} 0 {period/2+edge} {vdd} {period} {vdd}) r=0
 rclkp clk_p_src clk_p 200

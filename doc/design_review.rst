@@ -307,12 +307,12 @@ the revisions that follow.
      - The rules deck runs quad_core itself, with pi_quad from its extraction as in the top
        bench, and reads R on its inner nodes; R(1, 0) <= 580 ps at ss, ss_hot and ss_rc_low;
        low-Vt pull-downs in the stage drivers, the multiplexer and the fine delays' output stages
-       bring it there with the bottom plates counted, and the fine delays' 3.6 um pull-downs, the
-       multiplexer's 2.5 um pass NMOS and 5.0 um output pull-up win back the 27 ps that the
-       drawn core's input wiring costs.
+       bring it to 579 ps with the bottom plates counted and the core's schematic, but the drawn
+       core's input wiring adds 27 ps. The fixes tried since trade that for skew between the
+       rails (duty cycle, detector threshold), so the reach in place stays open.
      - ``signoff/crossings.toml`` (reach_short, reach_long, no_alias, span, step, overlap) at
        every corner and crossing, with the extracted interpolator core (CI_REACH); the top bench
-       at ss, 0.8 GHz (CI_SS08).
+       at ss, 0.8 GHz (CI_SS08). reach_short is listed in signoff/pending.
    * - RV13
      - serious
      - A code found at 1.8 V held the limits only from -0.10 to +0.05 V at tt; d ln R / d ln V

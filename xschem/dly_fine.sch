@@ -5,9 +5,6 @@ V {}
 S {}
 E {}
 T {Pseudo-differential inverter, outp = NOT inp and outn = NOT inn.} -560 -320 0 0 0.25 0.25 {}
-T {Wn = 3.6 with low Vt: the low switching point takes the slow rising edge of A (or C)
-early, 21 ps of R(1, 0) at ss, while Dt, set by the pull-up, moves little. Wider
-shifts the duty cycle of B, and so of every output, by too much} -560 -280 0 0 0.25 0.25 {}
 C {ipin.sym} -560 -200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -560 -160 0 0 {name=p2 lab=inn}
 C {ipin.sym} -560 -120 0 0 {name=p3 lab=en}
@@ -23,7 +20,7 @@ C {lab_pin.sym} -80 -130 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -120 -100 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} -80 -100 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -80 -70 0 1 {name=l4 lab=outp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 0 0 0 {name=MNP W=3.6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 0 0 0 {name=MNP W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -39,7 +36,7 @@ C {lab_pin.sym} 220 -130 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 -100 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 -100 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 220 -70 0 1 {name=l12 lab=outn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MNN W=3.6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MNN W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -8,11 +8,10 @@ T {Tap multiplexer: one transmission gate a tap into the shared node mix, then o
 inverter, so every tap leaves with the same edge rate. Exactly one select must be high: with
 none, mix floats (the logic resets to tap 4).} -120 100 0 0 0.25 0.25 {}
 T {select inverters} -120 220 0 0 0.25 0.25 {}
-T {transmission gates; a wider pmos loads the stage nodes
-more than it speeds mix, a 2.5 um nmos gains about 11 ps at ss} -120 500 0 0 0.25 0.25 {}
-T {output inverter, two fingers; Wp = 2.1 Wn: A's rising edge carries the
-heaviest load of the line, and the pull-down offsets the slower edges
-that the stages hand on at ss} 780 500 0 0 0.25 0.25 {}
+T {transmission gates; wider ones load the stage nodes
+as much as they speed mix} -120 500 0 0 0.25 0.25 {}
+T {output inverter, two fingers; Wp = 1.67 Wn: the strong
+pull-down offsets the slower edges that the stages hand on at ss} 780 500 0 0 0.25 0.25 {}
 T {tap 4 load, 50 fF at tt: on while tap 4 is selected,
 so tap 4 starts above 1000 ps at ss and its span
 cannot alias there. Off with taps 1 to 3, so it draws
@@ -44,7 +43,7 @@ C {lab_pin.sym} -80 370 0 1 {name=l5 lab=selb1}
 C {lab_pin.sym} -120 400 0 0 {name=l6 lab=sel1}
 C {lab_pin.sym} -80 400 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -80 430 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 600 0 0 {name=MNT1 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 600 0 0 {name=MNT1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -76,7 +75,7 @@ C {lab_pin.sym} 120 370 0 1 {name=l21 lab=selb2}
 C {lab_pin.sym} 80 400 0 0 {name=l22 lab=sel2}
 C {lab_pin.sym} 120 400 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 120 430 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 600 0 0 {name=MNT2 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 600 0 0 {name=MNT2 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -108,7 +107,7 @@ C {lab_pin.sym} 320 370 0 1 {name=l37 lab=selb3}
 C {lab_pin.sym} 280 400 0 0 {name=l38 lab=sel3}
 C {lab_pin.sym} 320 400 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 320 430 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=MNT3 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=MNT3 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -140,7 +139,7 @@ C {lab_pin.sym} 520 370 0 1 {name=l53 lab=selb4}
 C {lab_pin.sym} 480 400 0 0 {name=l54 lab=sel4}
 C {lab_pin.sym} 520 400 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 520 430 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 600 0 0 {name=MNT4 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 600 0 0 {name=MNT4 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -156,7 +155,7 @@ C {lab_pin.sym} 520 670 0 1 {name=l61 lab=in4b}
 C {lab_pin.sym} 480 700 0 0 {name=l62 lab=selb4}
 C {lab_pin.sym} 520 700 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 520 730 0 1 {name=l64 lab=mix}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPO1 W=5.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPO1 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -172,7 +171,7 @@ C {lab_pin.sym} 820 670 0 1 {name=l69 lab=out}
 C {lab_pin.sym} 780 700 0 0 {name=l70 lab=mix}
 C {lab_pin.sym} 820 700 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 820 730 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MPO2 W=5.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MPO2 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

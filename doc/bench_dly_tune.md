@@ -359,39 +359,35 @@ attempt 30 unless named. R in ps, Dt at ss / ff_cold.
 | 42 | 37 with 39 | 578 | 1211 | 1101 | 87 / 48 | 2 ps to spare |
 | 43 | 42 with the output inverter's PMOS 5.0 or 6.0 um | 576 / 577 | 1212 | 1102 | 88 / 48 | -2 |
 | 44 | 43 (5.0 um) with pass-gate PMOS 3.0 and NMOS 2.5 to 3.0 um | 572 to 574 | 1203 to 1212 | 1096 to 1099 | 89 / 49 | -4 |
-| 45, kept | 43 (5.0 um) with pass-gate NMOS 2.5 um | 573 | 1214 | 1103 | 88 / 49 | reach met at ss with 7 ps to spare |
+| 45 | 43 (5.0 um) with pass-gate NMOS 2.5 um | 573 | 1214 | 1103 | 88 / 49 | reach met at ss with 7 ps to spare (whole deck: 573.1, 562.7 and 568.7 ps at ss, ss_hot and ss_rc_low, every other rule as before); not kept, see below |
 | 46 | 45 with a cross-coupled inverter pair (1.0 / 0.42 or 2.0 / 0.84 um) on the fine delays' outputs; the same on fine delays at 2.4 um | 582 / 590; 612 | 1223 / 1231 | 1109 / 1116 | 89 / 52 | slower, and B's skew (37 ps at ss) falls by 2 to 4 ps only |
 
 Widening a transistor of the line mostly moves load onto the node before it, so attempts 31 to
 36 gain little or lose. What works is the switching point of the fine delays: A rises slowly
 (96 ps at ss, through the heaviest load of the line), and a stronger low-Vt pull-down takes it
-early. The same skew shortens B's high phase, and every output's duty cycle falls by half of it
-(the delay line's own skews cancel between the rails, the fine delay's do not), so the pull-down
-stops at 3.6 um. A larger lock code at tt follows from the faster line (tap 3, code 5 against
-code 2), and with it more current: 2.93 mA against 2.76 at tt, 0.8 GHz (top bench, `signoff
-sim`, limit 3 mA). At ss, 0.8 GHz the duty cycle is 47.77 / 48.13 % and the phase error
-1.79 deg (tap 1, code 9), against 49.68 / 49.26 % and 0.04 deg before: the limits hold, the
-50 +- 1.5 % aim of the own-rail line does not at ss (listed in signoff/pending).
+early. The price is a skew between the fine delays' edges, which the rails do not cancel:
 
-Rules deck with the kept netlist (attempt 45), in place with the extracted interpolator core,
-0.5 GHz, one `signoff sim signoff/crossings.toml dly --corner CORNER` run a corner. R in ps.
+- B's high phase shortens, and every output's duty cycle falls by half of it. With attempt 45
+  the top bench gave 47.77 / 48.13 % at ss, 0.8 GHz (against 49.68 / 49.26 %), and the drift
+  bench's temperature case at ss, 0.8 GHz 47.10 % on Q, 0.1 % inside the limit.
+- D' now falls well ahead of D rises, and the detector's sense amplifiers read the pair: in the
+  model bench's detector sweep at tt the early output no longer flipped anywhere between -14 and
+  +10 ps of D - N0 at the pins (it flipped at +4.9 ps before), so the search settles away from
+  D = N0. The static phase error at ss, 0.8 GHz rose from 0.04 to 1.79 deg (tap 1, code 9).
+- A larger lock code at tt (tap 3, code 5 against code 2) and more current, 2.93 mA against 2.76
+  at tt, 0.8 GHz (limit 3).
 
-| corner | R(1, 0) | R(2, 0) | R(3, 0) | R(4, 0) | R(4, 63) | Dt | span margin | overlap margin | largest chosen step / (Dt/2) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 391.5 | 551 | 587 | 813 | 1798 | 61 | +543 | +0.3 | 0.60 |
-| ss | 573.1 | 801 | 856 | 1215 | 3155 | 88 | +264 | +173 | 0.67 |
-| ff | 306.4 | 433 | 456 | 622 | 1151 | 48 | +721 | -38.3 | 0.43 |
-| ss_hot | 562.7 | 790 | 841 | 1177 | 2930 | 78 | +399 | +86 | 0.68 |
-| ff_cold | 281.1 | 397 | 421 | 578 | 1102 | 48 | +725 | -31.7 | 0.40 |
-| ff_hot_lowv | 391.3 | 551 | 580 | 792 | 1475 | 60 | +758 | -44.6 | 0.44 |
-| ss_rc_low | 568.7 | 792 | 842 | 1162 | 2251 | 87 | +866 | +3.7 | 0.41 |
-| ff_rc_high | 308.3 | 436 | 462 | 642 | 1615 | 48 | +312 | +22.8 | 0.74 |
+The multiplexer's changes (attempts 39, 43, 44) are skews of the same kind on C against C', so
+they were not kept either. The line stays as landed, and the reach at ss in place with the
+extracted core stays open at 606.5 ps against 580 (listed in signoff/pending). Closing it
+without a skew needs less load on A, B and C: the drawn interpolator core's input wiring (about
+5.4 fF a pin, a third of it to the vss shields beside each input line) is the candidate, once
+the line is drawn next to it.
 
-Every reach holds in place with the extracted core: R(1, 0) at most 573.1 ps at ss, ss_hot and
-ss_rc_low (limit 580), R(4, 63) at least 1102 ps at ff and ff_cold (limit 1080), R(4, 0) 1215 ps
-at ss (below 1250). Polarity is right at every point. The step rule holds everywhere (0.74 at
-ff_rc_high). The overlap between taps 1 and 2 still misses at ff, ff_cold and ff_hot_lowv, by a
-little more than before, and its margin at tt fell from +8 to +0.3 ps.
+Runs: the short deck under `tools/run_block.py` for attempts 30 to 46, the whole rules deck at
+every corner for attempt 41, and `signoff sim` runs of the top bench (tt, ss, ff, 0.8 GHz), the
+rules deck (every corner), the drift bench (ss, 0.8 GHz), the taps bench (tt) and the model bench
+(tt) for attempt 45.
 
 ## Supply sensitivity by element
 

@@ -178,7 +178,8 @@ change here.
 `bypass=1` lets ngspice skip a device's model evaluation while its terminal voltages have not
 moved since the last iteration. It now stands in the `[spice]` options of vicinal_quad.toml, so
 every bench of that configuration takes it, and in the rules deck's own options. Each pair below
-ran on the same netlist (the delay line with 3.6 um fine-delay pull-downs, pi_quad extracted) at
+ran on the same netlist (attempt 45 of the delay-line record, which was not kept, with pi_quad
+extracted) at
 the same time on this shared machine, under `signoff sim`.
 
 | bench, corner | figure | without | with |

@@ -414,15 +414,14 @@ blocks, pi_quad from its C-only extraction); the CI time record in `doc/` has ea
   5.4 fF of wire to each of A, A', B, B', C and C'. In the CI run of ec3d919 the search at ss and
   0.8 GHz read tap 1, code 3 at +1.9 ps and locked on code 4, which put R(1, 0) in the whole
   circuit near 607 ps where the deck gave 579 ps. Fix: the deck takes the extracted core as the
-  top bench does (606.5 ps at ss on the landed line). The line then won back 34 ps at ss without
-  losing the long reach: low-Vt pull-downs of 3.6 um in the fine delays, whose low switching
-  point takes A's slow rising edge early, 2.5 um pass NMOS in the multiplexer and a 5.0 um
-  pull-up in its output inverter. Wider transistors alone do not help, because every node of the
-  line is loaded mostly by the next stage's gates (delay-line record, attempts 30 to 46).
-
-- **Reach bought with the outputs' duty cycle.** A 4.8 um low-Vt pull-down in the fine delays
-  met the reach at ss with 10 ps to spare, but its low switching point shortens B's high phase,
-  and half of that reaches every output: 48.63 / 48.08 % at tt, 0.8 GHz (top bench). The delay
-  line's own skews cancel between the rails, the fine delay's do not. Fix: 3.6 um, with the
-  multiplexer's pass NMOS and output pull-up making up the rest (49.00 / 48.58 % at tt). At ss
-  the duty cycle still falls to 47.77 %, inside the limit, and that is listed.
+  top bench does, and reads 606.5 ps at ss. The reach itself is not mended (next entry), and
+  stays listed.
+- **Reach bought with skew.** Low-Vt pull-downs of 3.6 to 4.8 um in the fine delays, whose low
+  switching point takes A's slow rising edge early, brought R(1, 0) at ss back to 570 to 578 ps
+  in place. But the skew between the fine delays' edges does not cancel between the rails. B's
+  high phase shortened, and with it every output's duty cycle (47.77 % at ss, 0.8 GHz, and
+  47.10 % in the drift bench's temperature case). D' fell so far ahead of D that the detector's
+  early threshold moved by more than 5 ps, which took the static phase error at ss to 1.79 deg.
+  Fix: none kept. The line stays as landed, and the reach in place with the extracted core is
+  listed with its attempts (delay-line record, attempts 30 to 46). Less wire on the
+  interpolator core's inputs is the next candidate.
