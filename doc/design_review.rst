@@ -311,8 +311,8 @@ the revisions that follow.
        core's input wiring adds 27 ps. The fixes tried since trade that for skew between the
        rails (duty cycle, detector threshold), so the reach in place stays open.
      - ``signoff/crossings.toml`` (reach_short, reach_long, no_alias, span, step, overlap) at
-       every corner and crossing, with the extracted interpolator core (CI_REACH); the top bench
-       at ss, 0.8 GHz (CI_SS08). reach_short is listed in signoff/pending.
+       every corner and crossing, with the extracted interpolator core (CI run of 66cf317: R(1, 0) 606.5, 599.0 and 602.1 ps at ss, ss_hot and ss_rc_low); the top bench
+       at ss, 0.8 GHz (tap 1, code 4, residue 0.10 of Dt/2 in the same run). reach_short is listed in signoff/pending.
    * - RV13
      - serious
      - A code found at 1.8 V held the limits only from -0.10 to +0.05 V at tt; d ln R / d ln V

@@ -31,7 +31,7 @@ interpolator core pi_quad from its C-only extraction, and every other block from
 (xschem leaves and SPICE parents, junction areas given, estimated wire loads between blocks, and
 an estimate of the MIM units' bottom plates), unless the row says it comes from the model. The
 figures come from one run of `.ci/run` on two cores (`taskset -c 0,1`) in a clean clone of
-commit ec3d919 (section CI). This landing's delay line reads every tap from its own rail, runs
+commit 66cf317 (section CI). This landing's delay line reads every tap from its own rail, runs
 its pull-downs on low-Vt devices and stops the parts that its tap does not use (delay-line record
 in `doc/bench_dly_tune.md`).
 
@@ -62,17 +62,18 @@ architecture's delay-line rules:
 
 | row | limit | figure | status |
 |---|---|---|---|
-| function_ss_tap2, phase_error_ss_tap2 (ss, 0.6 GHz, where the search takes tap 2) | 1; <= 4 deg | 1; 0.37 deg (tap 2, code 2; duty 49.52 / 49.45 %), from a separate `signoff sim` run (the CI run still ran this row at 0.68 GHz, where the new line takes tap 1) | met |
+| function_ss_tap2, phase_error_ss_tap2 (ss, 0.6 GHz, where the search takes tap 2) | 1; <= 4 deg | 1; 0.37 deg | met |
 | taps_* (tt, each tap forced and trimmed; tap 1 at 0.9 GHz, tap 4 at 0.5 GHz) | <= 4 deg; 47 to 53 % | phase error 0.90, 0.31, 0.87, 0.30 deg on taps 1 to 4; duty 49.14 to 50.50 % | met |
 | held_residue (30 samples, tap 3, code 2 held) | <= 1 | 0.025 to 0.479 | met |
-| model_fine_mismatch (Dt' - Dt at the model's code, tt, ss, ff) | -8 to +8 ps | -4.11, -5.22, -4.08 ps | met |
-| fine_mismatch (Dt' - Dt on the line in place, tap 3, code 2, tt, ss, ff, 0.8 GHz) | -8 to +8 ps | -4.30, -4.23, -3.52 ps | met |
+| model_fine_mismatch (Dt' - Dt at the model's code, tt, ss, ff) | -8 to +8 ps | -4.08, -5.26, -4.08 ps | met |
+| fine_mismatch (Dt' - Dt on the line in place, tap 3, code 2, tt, ss, ff, 0.8 GHz) | -8 to +8 ps | -4.29, -4.22, -3.53 ps | met |
 | drift_temp_phase_error, drift_temp_duty_i/q (code found at -20 C and held at 100 C and back, tt, ss, ff, 0.5 and 0.8 GHz) | <= 4 deg; 47 to 53 % | 3.36 deg at ss, 0.8 GHz (worst); duty 47.91 to 50.50 % | met |
 | drift_supply_window_phase_error, drift_supply_window_duty_i/q (code found at 1.8 V, held at 1.71 and 1.89 V, tt, 27 C) | <= 4 deg; 47 to 53 % | 3.25 / 3.15 deg at 0.8 / 0.5 GHz; duty 49.29 to 50.30 % | met |
 | drift_supply_phase_error (code found at 1.62 V and held at 1.98 V and back, tt, 27 C) | <= 4 deg | 16.81 / 16.81 deg at 0.8 / 0.5 GHz | pending (see `signoff/pending`) |
 | drift_supply_duty_i/q | 47 to 53 % | 49.91 to 51.74 % | met |
-| crossings: reach_short, reach_long, no_alias, span, step, polarity, power_tap (rules deck on the line in place) | section 3 rules | R(1, 0) 579.0 ps at ss (580); R(4, 63) 1099.6 ps at ff_cold (1080); R(4, 0) 1206 ps at ss (1250); largest step 0.83 of Dt/2 at ff_rc_high; R(3, 0) 594.5 ps at tt | met on the deck (pi_quad schematic); R(1, 0) near 607 ps with the extracted core, see reach_extracted in `signoff/pending` |
-| crossings: overlap | >= 0 ps | -34, -28, -38 ps at ff, ff_cold, ff_hot_lowv (taps 1 and 2, outside the band); +8 to +182 ps elsewhere | pending (see `signoff/pending`) |
+| crossings: reach_long, no_alias, span, step, polarity, power_tap (rules deck on the line in place, extracted interpolator core) | section 3 rules | R(4, 63) 1114 ps at ff_cold (1080); R(4, 0) 1234 ps at ss (1250); largest step 0.78 of Dt/2 at ff_rc_high; R(3, 0) 613 ps at tt (540 to 620) | met |
+| crossings: reach_short | R(1, 0) <= 580 ps at ss, ss_hot, ss_rc_low | 606.5, 599.0, 602.1 ps | pending (see `signoff/pending`) |
+| crossings: overlap | >= 0 ps | -31.3, -25.3, -34.0 ps at ff, ff_cold, ff_hot_lowv (taps 1 and 2, outside the band); +13.7 to +190 ps elsewhere | pending (see `signoff/pending`) |
 | pi_quad: phase_error (interp bench, extracted core alone, tt, ss, ff at 0.5 and 0.8 GHz) | <= 4 deg | 0.0017 at most; DRC clean, LVS match | met (SIGNOFF PASS) |
 
 At ff the reverse search stops on tap 4 at 0.8 GHz as well as at 0.5 GHz, because R(4, 0) at ff
@@ -89,10 +90,11 @@ gated clock fails 18 cases of the logic bench; ck90's input lines crossed in the
 caught by LVS in the pi_quad configuration.
 
 At ss and 0.8 GHz the search ends on tap 1, code 4, with the residue at 0.10 of Dt/2, outside the
-detector's tie zone; the rules deck puts the shortest replica in place at 579.0 ps there, 1 ps
-inside its 580 ps rule, but it takes pi_quad from its schematic. The search in the CI run read
-tap 1, code 3 at +1.9 ps, which puts R(1, 0) with the extracted core near 607 ps (reach_extracted
-in `signoff/pending`). Drift of temperature after calibration stays within the limits at every
+detector's tie zone. The rules deck now runs the line with the extracted interpolator core, as
+the top bench does, and puts the shortest replica in place at 606.5 ps at ss: the architecture's
+580 ps is missed by the drawn core's input wiring (27 ps). The fixes tried in this landing won the
+reach back only by skewing the rails, which cost duty cycle and moved the detector's threshold,
+so the line stays as it was and reach_short is listed (delay-line record, attempts 30 to 46). Drift of temperature after calibration stays within the limits at every
 corner. Drift of supply holds within 5 % at tt (the window row); over the whole range it does
 not, and the datasheet says when cal_recal must be raised.
 
@@ -110,11 +112,11 @@ the two branches of each interpolator interleaved finger by finger (layout recor
 `doc/layout_pi_quad.md`).
 
 CPU time, one thread: every deck and command bench prints its own CPU seconds last (`cpu_s`),
-and the CI section gives each bench's total from the CI run. In that run a top run took 400 to
-455 s, a mismatch sample about 46 s, the model bench about 420 s a corner, the drift bench 290 to
-900 s a run (tt at 0.5 GHz the longest, with five lock points), the taps bench 496 s, the noise
-bench 80 to 210 s a corner, the delay-line rules deck about 275 s a corner, the fine bench about
-23 s and the flow 444 s. A top-bench variant (a make target) still runs its whole window, and
+and the CI section gives each bench's total from the CI run. In that run a top run took 357 to
+496 s, a mismatch sample about 39 s, the model bench about 310 s a corner, the drift bench 230 to
+850 s a run (tt at 0.5 GHz the longest, with five lock points), the taps bench 447 s, the noise
+bench 60 to 120 s a corner, the delay-line rules deck about 305 s a corner, the fine bench about
+17 s and the flow 455 s. A top-bench variant (a make target) still runs its whole window, and
 none was rerun on this line.
 
 ## Tools and commands
@@ -188,8 +190,8 @@ benches where named.
 | supply current at 0.8 GHz, tt (load flip-flops excluded) | | 2.76 | 3 | mA |
 | power-down current, ff, 1.98 V, 100 C | | 16.8 | 20 | uA |
 | current with en high and the clock stopped, ff (no limit) | | 2192 | | uA |
-| fine delay Dt on the line in place (ff, tt, ss; delay-line rules deck) | 42 | 54 | 78 | ps |
-| shortest and longest replica R(1, 0) at ss, R(4, 63) at ff_cold (rules deck, in place) | | 579, 1100 | | ps |
+| fine delay Dt on the line in place (ff, tt, ss; delay-line rules deck) | 46 | 58 | 84 | ps |
+| shortest and longest replica R(1, 0) at ss, R(4, 63) at ff_cold (rules deck, in place, extracted interpolator core) | | 606.5, 1114 | | ps |
 | detector tie zone, tt (block bench) | | 1 | | ps |
 | pi_quad area | | 1805 | | um2 |
 
@@ -231,37 +233,36 @@ pytest tests, then `signoff run` on `signoff/crossings.toml`, `signoff/pi_quad.t
 `signoff/pending`. The nominal machine has two cores and CI stops at 120 minutes, so a run is
 budgeted at 180 CPU minutes, split by bench.
 
-`taskset -c 0,1 bash .ci/run` in a clean clone of commit ec3d919 (empty HOME, CI=true, the
-locked limits beside the clone, nothing else running on the machine's other cores but one
-`signoff sim` run pinned to another core) exited 0 after 105.4 minutes of wall time and 209.8
-CPU minutes: 192 pytest tests passed, crossings ended SIGNOFF OPEN (the overlap row at the fast
-corners, listed), pi_quad SIGNOFF PASS, vicinal_quad SIGNOFF OPEN (drift_supply_phase_error,
-listed), with all four planted faults caught. This misses the budget: 100 minutes and 180 CPU
-minutes, listed in `signoff/pending`. The commit after it changes documents, the datasheet's
-plots (from that run), the project's own rows of `signoff/pending`, the "about" texts of the
-taps rows, and the frequency of the two ss tap-2 rows (0.68 to 0.6 GHz, because the new line
-takes tap 1 at 0.68 GHz: the CI run gave tap 1, code 18 and 0.30 deg there); that commit was
-not rerun through the whole CI. Each bench's CPU time in that run (`make ci-times` in the clone)
-against its budget and the previous landing's run of 244dbde:
+`taskset -c 0,1 bash .ci/run` in a clean clone of commit 66cf317 (empty HOME, CI=true, the
+locked limits beside the clone, nothing else running on the machine) exited 0 after 98.7 minutes
+of wall time and 196.0 CPU minutes (GNU time around the run): 204 pytest tests passed, crossings
+ended SIGNOFF OPEN (reach_short at ss, ss_hot and ss_rc_low and overlap at the fast corners,
+both listed), pi_quad SIGNOFF PASS, vicinal_quad SIGNOFF OPEN (drift_supply_phase_error, listed),
+with all four planted faults caught. The wall time is within the 100 minutes; the CPU time misses
+the 180 minutes, listed in `signoff/pending`. The commit after it changes documents and the
+project's own rows of `signoff/pending` only. Each bench's CPU time in that run (`make
+ci-times` in the clone) against its budget and the two runs before:
 
-| bench | runs | budget (CPU min) | 244dbde (CPU min) | ec3d919 (CPU min) |
-|---|---|---|---|---|
-| top | 7 | 75 | 43.6 | 49.2 |
-| mismatch | 30 | 20 | 15.7 | 23.0 (over) |
-| drift | 6 | 30 | 35.3 | 50.4 (over) |
-| model | 3 | 12 | 12.4 | 20.9 (over) |
-| planted faults | 4 | 5 | 2.4 | 2.5, and the layout fault's LVS |
-| taps | 1 | 38 for these together | 5.9 | 8.3 |
-| noise | 3 | | 3.9 | 6.1 |
-| delay-line rules (crossings) | 8 | | 12.7 | 36.6 |
-| interp (pi_quad) | 6 | | 0.9 | 1.2 |
-| pwrdn | 2 | | 1.2 | 1.6 |
-| logic | 1 | | 0.0 | 0.0 |
-| flow | 1 | | 5.2 | 7.4 |
-| fine | 3 | | 1.1 | 1.2 |
-| all benches | | 180 | 140.4 | 208.3 |
+| bench | runs | budget (CPU min) | 244dbde (CPU min) | ec3d919 (CPU min) | 66cf317 (CPU min) |
+|---|---|---|---|---|---|
+| top | 7 | 75 | 43.6 | 49.2 | 49.4 |
+| mismatch | 30 | 20 | 15.7 | 23.0 | 19.3 |
+| drift | 6 | 30 | 35.3 | 50.4 | 43.9 (over) |
+| model | 3 | 12 | 12.4 | 20.9 | 15.4 (over) |
+| planted faults | 4 | 5 | 2.4 | 2.5 | 2.2, and the layout fault's LVS |
+| taps | 1 | 38 for these together | 5.9 | 8.3 | 7.4 |
+| noise | 3 | | 3.9 | 6.1 | 4.1 |
+| delay-line rules (crossings) | 8 | | 12.7 | 36.6 | 40.8 |
+| interp (pi_quad) | 6 | | 0.9 | 1.2 | 1.7 |
+| pwrdn | 2 | | 1.2 | 1.6 | 1.4 |
+| logic | 1 | | 0.0 | 0.0 | 0.0 |
+| flow | 1 | | 5.2 | 7.4 | 7.6 |
+| fine | 3 | | 1.1 | 1.2 | 0.9 |
+| all benches | | 180 | 140.4 | 208.3 | 194.2 |
 
-The rules deck now runs the whole quad_core for each of its twenty points (about 275 CPU s a
-corner against 95), the drift bench has a fifth search and two more paths at tt, and every
-transient carries the bottom-plate nodes and the larger line. The build, pytest, DRC, LVS and
-extraction take the other 1.5 minutes.
+Since ec3d919 the drift bench's trials run without resets and halt once their edges have passed,
+the model bench reads each line point half a period earlier with the output flip-flops as their
+pin capacitance, and every bench of vicinal_quad and the rules deck run with ngspice's bypass;
+each change is shown against the old bench on the same netlist in `doc/ci_time.md`. The rules
+deck now takes the extracted interpolator core, which costs it about 4 CPU minutes. The build,
+pytest, DRC, LVS and extraction take the other 1.8 minutes.

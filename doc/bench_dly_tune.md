@@ -389,6 +389,24 @@ every corner for attempt 41, and `signoff sim` runs of the top bench (tt, ss, ff
 rules deck (every corner), the drift bench (ss, 0.8 GHz), the taps bench (tt) and the model bench
 (tt) for attempt 45.
 
+Rules deck with the line as landed, in place with the extracted interpolator core, 0.5 GHz, from
+the CI run of 66cf317. R in ps.
+
+| corner | R(1, 0) | R(2, 0) | R(3, 0) | R(4, 0) | R(4, 63) | Dt | span margin | overlap margin | largest chosen step / (Dt/2) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 419.5 | 574 | 613 | 831 | 1811 | 58 | +537 | +13.7 | 0.63 |
+| ss | 606.5 | 827 | 887 | 1234 | 3179 | 84 | +303 | +190.2 | 0.70 |
+| ff | 328.0 | 450 | 477 | 635 | 1163 | 46 | +743 | -31.3 | 0.44 |
+| ss_hot | 599.0 | 818 | 875 | 1197 | 2955 | 73 | +446 | +107.6 | 0.72 |
+| ff_cold | 302.8 | 415 | 442 | 592 | 1114 | 46 | +728 | -25.3 | 0.43 |
+| ff_hot_lowv | 417.8 | 571 | 605 | 808 | 1488 | 57 | +754 | -34.0 | 0.46 |
+| ss_rc_low | 602.1 | 818 | 873 | 1182 | 2265 | 84 | +924 | +14.9 | 0.43 |
+| ff_rc_high | 330.1 | 454 | 483 | 655 | 1625 | 46 | +341 | +30.4 | 0.78 |
+
+Polarity is right at every point. The long reach, the alias limit, the spans, the steps and the
+power tap (R(3, 0) 613 ps at tt, within 540 to 620) hold. The short reach misses at ss, ss_hot and
+ss_rc_low, and the overlap of taps 1 and 2 at ff, ff_cold and ff_hot_lowv; both are listed.
+
 ## Supply sensitivity by element
 
 The replica R = D - P0 moves far more with the supply than planned (Drift bench records,

@@ -264,3 +264,14 @@ with no plateau of contention. The detector's outputs sit between 20 and 80 % of
 less than 1 % of the run, on their own transitions, so the latches resolve. At ss, 0.8 GHz the
 last trial (tap 1, code 0, residue 7.5 ps) reads neither early nor late, the tie named in
 `signoff/pending` under reach_in_place.
+
+## The CI run of 66cf317
+
+`taskset -c 0,1 bash .ci/run` in a clean clone of 66cf317 (empty HOME, CI=true, nothing else
+running) exited 0 after 98.7 minutes and 196.0 CPU minutes, with the benches at 194.2 (each in the
+README's CI table). The design is the same as in the run of ec3d919, with the rules deck on the
+extracted interpolator core. Every row of vicinal_quad and pi_quad lies within 0.003 deg, 0.01 %
+and 0.01 mA of that run, and every lock tap and code is the same. The phase_error_ss_tap2 row,
+now at 0.6 GHz in CI, gave 0.37 deg. In the last eight periods of the top bench at tt, ss and ff
+at 0.8 GHz and at tt, 0.5 GHz, every output swings from below 0.05 V to within 0.1 V of the
+supply with one rise a period (read from the run's waveforms with `vq.measure`).

@@ -130,20 +130,21 @@ and of DF1 cancel between I and Q on every tap. The phase error stays within 0.8
 duty cycles within 49.0 and 50.3 % at every corner and both frequencies.
 
 At ss and 0.8 GHz the macro locks on tap 1 at code 4 with the residue at 0.10 of half the fine
-delay, outside the detector's tie zone. The shortest replica in place is 579 ps at ss on the
-delay-line rules deck (quad_core with pi_quad from its schematic and an estimate of the MIM
-bottom plates). With the extracted pi_quad the search read tap 1, code 3 at +1.9 ps (CI top
-bench), which puts it near 607 ps, 18 ps short of half a period at 0.8 GHz.
+delay, outside the detector's tie zone. The shortest replica in place is 606.5 ps at ss on the
+delay-line rules deck (quad_core with the extracted pi_quad and an estimate of the MIM bottom
+plates), 18.5 ps short of half a period at 0.8 GHz. The architecture asks for 580 ps, so that a
+slow part keeps 7 % of reach, and that is open: the drawn core's input wiring costs 27 ps, and
+the fixes tried so far skew the rails (delay-line record).
 
 Each tap was also forced at tt with a trimmed code (CI taps bench, transistors): phase error
 0.90, 0.31, 0.87 and 0.30 deg on taps 1 to 4 (tap 1 at 0.9 GHz, tap 4 at 0.5 GHz), duty 49.14
-to 50.50 %. At ss and 0.6 GHz, where the search takes tap 2, the phase error was 0.37 deg (a
-separate top-bench run of the same netlist, transistors).
+to 50.50 %. At ss and 0.6 GHz, where the search takes tap 2, the phase error was 0.37 deg (CI
+top bench, transistors).
 
 ![phase error and duty cycle over corners](datasheet_corners.png)
 
 The datasheet's plots are made by `tools/plot_datasheet.py` (`make datasheet-plots`) from the
-figures and waveforms of the two-core CI run of commit ec3d919. The electrical figures above
+figures and waveforms of the two-core CI run of commit 66cf317. The electrical figures above
 come from the same run unless a row says otherwise.
 
 ## Calibration
@@ -188,7 +189,7 @@ The code is found once, so a later change of temperature or supply moves the rep
 while N0 stays where the input clock puts it. The Q interpolator's spacing then moves from
 Dt' - r to Dt' - r - dR and the phase error picks up E(Dt' - r - dR) - E(Dt). The drift bench
 (transistors, quad_core with the code held; every case is in the drift bench's record; CI run of
-ec3d919) finds the code by the search at
+66cf317) finds the code by the search at
 one end and runs the signal path at the other.
 
 | change after calibration | tt 0.8 / 0.5 GHz | ss 0.8 / 0.5 GHz | ff 0.8 / 0.5 GHz |
