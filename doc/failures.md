@@ -113,12 +113,19 @@ come from schematic simulations in ngspice (block benches under `benches/blocks/
   B rising, and the rise/fall skew of the pseudo-differential rails enters ck90 - ck0. Not yet
   fixed: the skew between complementary edges of inbuf and dly_fine must come down, or tap 2
   must be reached from its own rail with another inversion.
+  Mended since: every tap reads its own rail, taps 2 and 4 through one more inversion in the
+  multiplexer (0.31 deg on tap 2 at tt in the taps bench, CI run of 66cf317).
 - **Supply current over the limit at tt, 0.8 GHz.** The present netlist locks on tap 1 with
   code 32 (R(2, 0) lies just above half a period), and the switched caps raise the current to
   3.66 mA against 3 mA. The taps' ranges must move so that 0.8 GHz at tt falls on tap 2 or 3
   with few caps, as the reverse search intends.
+  Mended since: four stages a rail with the reverse search landing on tap 3 at tt and 0.8 GHz,
+  the even-tap NANDs and the stage-4 header (2.76 mA, CI run of 66cf317).
 - **No lock at ss and 0.8 GHz.** The search ends in err at tap 1, code 0, because the shortest
   replica is longer than half a period there (tap multiplexer, see above).
+  Mended since: the four-stage line with low-Vt pull-downs locks there on tap 1, code 4, outside
+  the tie zone (CI run of 66cf317). Its reach margin in place is still short of the 580 ps rule
+  (see the entries on the extracted interpolator core below).
 - **Noise bench: sweeps of the whole circuit.** Finding trip points by DC sweeps ran every
   point through the whole core. Fix: self-biased copies (input tied to output) give the trip
   points of the inverting stages in one operating point; only the non-inverting interpolator
@@ -207,6 +214,7 @@ come from schematic simulations in ngspice (block benches under `benches/blocks/
   is 3.17 deg (limit 4) with 51.4 % duty on Q (`signoff sim ... top --corner ss --at
   fclk=600e6`, schematic). Cause: the complementary-edge skews of the input buffer and DF1
   that tap 2 brings in (RV2). Not fixed: it belongs to the input buffer and fine delay.
+  Mended since: own-rail taps (0.37 deg at ss and 0.6 GHz on tap 2, CI run of 66cf317).
 - **A floating node in the noise bench.** The load of the tap stage's noise copy had its en pin
   on a node that nothing else drove, so the operating point was singular at that node and fell
   back to a transient one. Fix: en of that load on avdd. The estimate at tt, 0.8 GHz moved from
@@ -330,6 +338,8 @@ come from schematic simulations in ngspice (block benches under `benches/blocks/
 Figures from the drift bench (`signoff sim ... drift`, schematic blocks with pi_quad from its
 C-only extraction).
 
+  Mended in part since: the rules deck runs quad_core itself with the extracted interpolator
+  core, so its reach is the one the search sees (606.5 ps at ss, CI run of 66cf317, listed).
 - **Supply drift past the interpolator's range.** With the code found at one end of 1.62 to
   1.98 V and held at the other, R moves by -192 / +290 ps at tt and 0.8 GHz and by -325 /
   +485 ps at 0.5 GHz, which puts the Q interpolator's spacing at +206 / -229 ps and +321 /
@@ -349,6 +359,7 @@ C-only extraction).
 Figures from `signoff sim` runs of single benches at one corner on the same netlist (schematic
 blocks, pi_quad from its C-only extraction); the CI time record in `doc/` has each pair.
 
+  Mended since: own-rail taps (0.30 deg on tap 4 at tt in the taps bench, CI run of 66cf317).
 - **One CI run too long for two cores.** The clean-clone CI run of f105e7a took 445 CPU minutes,
   which two cores would need about 223 minutes to finish, against CI's 120. Cause: every bench
   simulated more than its figures read. The top bench ran 26 to 40 periods after lock to the end
