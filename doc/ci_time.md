@@ -275,3 +275,8 @@ and 0.01 mA of that run, and every lock tap and code is the same. The phase_erro
 now at 0.6 GHz in CI, gave 0.37 deg. In the last eight periods of the top bench at tt, ss and ff
 at 0.8 GHz and at tt, 0.5 GHz, every output swings from below 0.05 V to within 0.1 V of the
 supply with one rise a period (read from the run's waveforms with `vq.measure`).
+From cal_done plus two periods to the end of the same top runs (tt, ss, ff at 0.8 GHz, ff at
+0.5 GHz), the four interpolator mix nodes swing rail to rail. Each spends 5 to 14 % of the time
+between 20 and 80 % of the supply, and never more than 95 ps at a stretch, which is one edge and
+no contention plateau. During the search the detector's early and late outputs sit between 20
+and 80 % for under 0.5 % of the time, on their own transitions, so the latches resolve.
