@@ -13,7 +13,7 @@ CORNER ?= tt
 
 .PHONY: all netlist rtl sim test pytest logic signoff clean bench-inbuf bench-dly-tune bench-pd bench-pi
 
-all: netlist rtl layout
+all: netlist rtl logic-spice layout
 
 # leaf schematics to subcircuits
 netlist: $(NETLISTS)
@@ -32,6 +32,13 @@ build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv rtl/cal_search.sv
 	iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY= -s cal_fsm -o $@ rtl/cal_fsm.sv rtl/cal_search.sv \
 	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
 	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+
+# calibration logic on the kit's cells, for the benches that need its current
+.PHONY: logic-spice
+logic-spice: build/logic/cal_fsm.spice
+
+build/logic/cal_fsm.spice: rtl/cal_fsm.sv rtl/cal_search.sv tools/logic_spice.py
+	$(PYTHON) tools/logic_spice.py --out build/logic
 
 # drawn interpolator core: GDS from the Magic script, remade on every call
 .PHONY: layout

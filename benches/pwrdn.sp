@@ -1,7 +1,8 @@
-* vicinal-quad power-down bench: en low with the clock stopped, then en high
+* vicinal-quad power-down bench: en low with the clock stopped, then en high, the logic on transistors
 
 * includes
 .include ../spice/vicinal_quad.spice
+.include ../build/logic/cal_fsm.spice
 .include ../spice/quad_core.spice
 .include ../spice/dly_tune.spice
 .include ../spice/pi_quad.spice
@@ -36,8 +37,9 @@ rclkn clk_n_src clk_n 200
 cclkp clk_p 0 30f
 cclkn clk_n 0 30f
 
-* calibration clock, reset and enable
-vcal cal_clk 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+* calibration clock through 100 ohm, running throughout; reset and enable
+vcal cal_clk_src 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+rcal cal_clk_src cal_clk 100
 vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
 ven en 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd})
 

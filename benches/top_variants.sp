@@ -2,6 +2,7 @@
 
 * includes
 .include ../spice/vicinal_quad.spice
+.include ../spice/cal_fsm_cosim.spice
 .include ../spice/quad_core.spice
 .include ../spice/dly_tune.spice
 .include ../spice/pi_quad.spice

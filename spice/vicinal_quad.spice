@@ -1,11 +1,8 @@
 * vicinal_quad: quadrature clock generator, top level
 *
-* The calibration logic runs through d_cosim (Icarus); its outputs reach the analog core
-* through transistor-level sky130_fd_sc_hd buffers on dvdd. Bridge delays: 10 ps into the
-* logic, 50 ps through it, 100 ps edges out of it (a standard cell's), all set here.
-* d_cosim (Icarus) puts the output vector on the port list in declaration order, MSB first:
-* tap[3] (tap 4) lands on d_tap4, checked with a walking-one counter in place of cal_fsm.
-* The read-back pins leave from the bridges: they drive no analog block.
+* The calibration logic's outputs reach the analog core through transistor-level
+* sky130_fd_sc_hd buffers on dvdd. The read-back pins leave from the logic itself: they drive no
+* analog block.
 
 .subckt vicinal_quad clk_p clk_n en cal_clk rst_n cal_recal cal_ovr cal_ovr_tap1 cal_ovr_tap0
 + cal_ovr_code5 cal_ovr_code4 cal_ovr_code3 cal_ovr_code2 cal_ovr_code1 cal_ovr_code0
@@ -15,22 +12,12 @@
 xcore clk_p clk_n en pd_en tap4 tap3 tap2 tap1 cap5 cap4 cap3 cap2 cap1 cap0
 + ck0 ck90 ck180 ck270 early late ref_div avdd avss dvdd dvss quad_core
 
-* calibration logic (d_cosim) and its bridges
-aadc [cal_clk rst_n en cal_recal cal_ovr cal_ovr_tap1 cal_ovr_tap0 cal_ovr_code5 cal_ovr_code4
-+ cal_ovr_code3 cal_ovr_code2 cal_ovr_code1 cal_ovr_code0 early late ref_div]
-+ [d_clk d_rst_n d_en d_recal d_ovr_load d_ovr_tap1 d_ovr_tap0 d_ovr_code5 d_ovr_code4
-+ d_ovr_code3 d_ovr_code2 d_ovr_code1 d_ovr_code0 d_early d_late d_ref] adc_logic
-.model adc_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-afsm [d_clk d_rst_n d_en d_recal d_ovr_load d_ovr_tap1 d_ovr_tap0 d_ovr_code5 d_ovr_code4
-+ d_ovr_code3 d_ovr_code2 d_ovr_code1 d_ovr_code0 d_early d_late d_ref]
-+ [d_tap4 d_tap3 d_tap2 d_tap1 d_cap5 d_cap4 d_cap3 d_cap2 d_cap1 d_cap0 d_pd_en d_done d_err
-+ d_rb_tap1 d_rb_tap0 d_rb_code5 d_rb_code4 d_rb_code3 d_rb_code2 d_rb_code1 d_rb_code0] cal_fsm_cosim
-.model cal_fsm_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"] delay=50p
-adac [d_tap4 d_tap3 d_tap2 d_tap1 d_cap5 d_cap4 d_cap3 d_cap2 d_cap1 d_cap0 d_pd_en d_done d_err
-+ d_rb_tap1 d_rb_tap0 d_rb_code5 d_rb_code4 d_rb_code3 d_rb_code2 d_rb_code1 d_rb_code0]
-+ [l_tap4 l_tap3 l_tap2 l_tap1 l_cap5 l_cap4 l_cap3 l_cap2 l_cap1 l_cap0 l_pd_en l_done l_err
-+ cal_tap1 cal_tap0 cal_code5 cal_code4 cal_code3 cal_code2 cal_code1 cal_code0] dac_logic
-.model dac_logic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1e-15
+* calibration logic: the deck includes either spice/cal_fsm_cosim.spice (the RTL in Icarus) or
+* build/logic/cal_fsm.spice (the RTL synthesised onto the kit's cells, on transistors)
+xlogic cal_clk rst_n en cal_recal cal_ovr cal_ovr_tap1 cal_ovr_tap0 cal_ovr_code5 cal_ovr_code4
++ cal_ovr_code3 cal_ovr_code2 cal_ovr_code1 cal_ovr_code0 early late ref_div
++ l_tap4 l_tap3 l_tap2 l_tap1 l_cap5 l_cap4 l_cap3 l_cap2 l_cap1 l_cap0 l_pd_en l_done l_err
++ cal_tap1 cal_tap0 cal_code5 cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 dvdd dvss cal_fsm
 
 * code and flag buffers
 xbt4 l_tap4 dvss dvss dvdd dvdd tap4 sky130_fd_sc_hd__buf_2

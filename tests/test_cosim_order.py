@@ -1,4 +1,4 @@
-"""d_cosim's order of the cal_fsm output bits on the XSPICE port list of the top level."""
+"""d_cosim's order of the cal_fsm output bits on the XSPICE port list of its wrapper."""
 
 import re
 import shutil
@@ -40,9 +40,9 @@ def expected_ports(outputs):
 
 
 def cosim_lists():
-    text = (ROOT / "spice" / "vicinal_quad.spice").read_text().replace("\n+", " ")
+    text = (ROOT / "spice" / "cal_fsm_cosim.spice").read_text().replace("\n+", " ")
     match = re.search(r"^afsm\s+\[([^\]]*)\]\s+\[([^\]]*)\]\s+cal_fsm_cosim", text, re.MULTILINE)
-    assert match, "no afsm line in vicinal_quad.spice"
+    assert match, "no afsm line in cal_fsm_cosim.spice"
     return match.group(1).split(), match.group(2).split()
 
 
@@ -56,7 +56,7 @@ def test_stand_in_has_the_ports_of_cal_fsm():
     assert rtl_inputs(stand_in) == rtl_inputs(rtl)
 
 
-def test_top_level_inputs_follow_declaration_order():
+def test_wrapper_inputs_follow_declaration_order():
     # the inputs are named as the RTL's, d_clk for clk and d_ref for ref_div
     names = {"d_clk": "d_clk", "d_ref_div": "d_ref"}
     expected = []
@@ -66,7 +66,7 @@ def test_top_level_inputs_follow_declaration_order():
     assert cosim_lists()[0] == expected
 
 
-def test_top_level_names_follow_declaration_order():
+def test_wrapper_names_follow_declaration_order():
     assert cosim_ports() == expected_ports(rtl_outputs(ROOT / "rtl" / "cal_fsm.sv"))
 
 
