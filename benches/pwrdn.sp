@@ -66,7 +66,7 @@ xl270 ck270 vload ck_load
 * control
 .control
 set num_threads=1
-tran 10p $&t_stop 0 100p
+tran 10p $&t_stop 0 500p
 set wr_singlescale
 set wr_vecnames
 let isupply = i(vavdd) + i(vdvdd)

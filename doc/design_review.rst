@@ -102,8 +102,8 @@ Plan review
      - minor
      - idd read only avdd while the logic kept toggling after done.
      - After done the search clock is stopped by the kit's clock gate; only the synchronisers
-       and the input clock monitor stay on the free-running cal_clk. The logic's power comes
-       from the flow's report and is stated in the datasheet.
+       and the input clock monitor stay on cal_clk, and en low stops those too. The logic's
+       power while searching comes from the flow's report and is stated in the datasheet.
      - ``flow`` bench (report_power at the slow and fast corners); datasheet line.
    * - DR13
      - minor
@@ -354,3 +354,8 @@ the revisions that follow.
        stage-4 header give back.
      - Every bench; the rules deck in place. The extracted line replaces the estimate once the
        line is drawn.
+   * - PD1
+     - serious
+     - With en low the logic kept cal_clk running: 162 uA in power-down on transistors.
+     - A root clock gate on en, and en in the logic's reset.
+     - ``ipd`` row with the logic on transistors.

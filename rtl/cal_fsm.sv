@@ -1,8 +1,9 @@
 // Calibration logic of vicinal-quad: the reverse binary search (cal_search) behind a clock gate,
 // with a recalibration request, a test override of tap and code, and a read-back of both.
-// en, recal and ovr_load pass two-flop synchronisers on the free-running cal_clk, and a request
-// acts on its rising edge. The kit's clock gate stops the search's clock once it holds done, err
-// or an override, and opens again while en is low or for the clock that carries a request.
+// en low is the macro's power-down: it stops cal_clk at the logic's root gate and resets every
+// register, so nothing toggles while the macro is off. recal and ovr_load pass two-flop
+// synchronisers, and a request acts on its rising edge. A second gate stops the search's clock
+// once it holds done, err or an override, and opens again for the clock that carries a request.
 
 `timescale 1ns / 1ps
 
@@ -26,29 +27,36 @@ module cal_fsm (
     output logic [5:0] rb_code
 );
 
-  // reset: asserted asynchronously, released on the clock
+  // power-down: en low stops clk at the root and resets every register
+  // en is asynchronous to clk. The kit's clock gate latches it while clk is low, so en moving
+  // while clk is high cuts no pulse. Only the synchronisers leave reset with en itself, so only
+  // they can meet the first edge after it rises.
+  logic run_clk, run_rst_n;
+
+  sky130_fd_sc_hd__dlclkp_1 run_gate (
+      .CLK (clk),
+      .GATE(en),
+      .GCLK(run_clk)
+  );
+
+  assign run_rst_n = rst_n && en;
+
+  // reset: asserted asynchronously by rst_n or en, released on the clock
   logic [1:0] rst_sync;
   logic       rst_int_n;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) rst_sync <= 2'b00;
-    else        rst_sync <= {rst_sync[0], 1'b1};
+  always_ff @(posedge run_clk or negedge run_rst_n)
+    if (!run_rst_n) rst_sync <= 2'b00;
+    else            rst_sync <= {rst_sync[0], 1'b1};
 
   assign rst_int_n = rst_sync[1];
-
-  // enable synchroniser
-  logic [1:0] en_sync;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) en_sync <= 2'b00;
-    else        en_sync <= {en_sync[0], en};
 
   // request synchronisers, with a third flop for the rising edge
   logic [2:0] recal_sync, load_sync;
   logic       recal_rise, load_rise;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge run_clk or negedge run_rst_n)
+    if (!run_rst_n) begin
       recal_sync <= 3'b000;
       load_sync  <= 3'b000;
     end else begin
@@ -60,7 +68,7 @@ module cal_fsm (
   assign load_rise  = load_sync[1] && !load_sync[2];
 
   // input clock activity: an edge of the divided clock within the last few calibration clocks
-  // The monitor runs on the free-running clock, so that a search that restarts after the gate
+  // The monitor runs ahead of the search's gate, so that a search that restarts after the gate
   // was closed sees the same history of the input clock as one that never stopped. An edge
   // seen this clock counts at once, so the first trial waits one clock less. A stage of the
   // edge detector counts only once it holds a sample of ref_div, because its reset value
@@ -77,7 +85,7 @@ module cal_fsm (
                            (idle_count != 3'(IdleClocks))                  ? idle_count + 3'd1 :
                                                                              idle_count;
 
-  always_ff @(posedge clk or negedge rst_int_n)
+  always_ff @(posedge run_clk or negedge rst_int_n)
     if (!rst_int_n) begin
       ref_sync    <= 3'b000;
       ref_sampled <= 3'b000;
@@ -98,16 +106,16 @@ module cal_fsm (
                      (next_idle_count != 3'(IdleClocks));
     end
 
-  // clock gate
+  // search clock gate
   // A request opens the gate for the one clock that carries its rising edge, so a request held
   // high does not keep the search clock running. The gate's latch holds the enable while clk is
   // high, so the enable may come from registers on either clock without cutting a runt pulse.
   logic held, gate_open, search_clk;
 
-  assign gate_open = !en_sync[1] || recal_rise || load_rise || !(done || err || held);
+  assign gate_open = recal_rise || load_rise || !(done || err || held);
 
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
-      .CLK (clk),
+      .CLK (run_clk),
       .GATE(gate_open),
       .GCLK(search_clk)
   );
@@ -116,7 +124,6 @@ module cal_fsm (
   cal_search search (
       .clk      (search_clk),
       .rst_n    (rst_int_n),
-      .en       (en_sync[1]),
       .restart  (recal_rise),
       .load     (load_rise),
       .load_tap (4'b0001 << ovr_tap),

@@ -10,7 +10,6 @@
 module cal_search (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       en,
     input  logic       restart,
     input  logic       load,
     input  logic [3:0] load_tap,
@@ -68,7 +67,7 @@ module cal_search (
     if (!rst_n) {early_s, late_s} <= 2'b00;
     else        {early_s, late_s} <= {early_meta, late_meta};
 
-  // state at reset, with en low and on a restart
+  // state at reset and on a restart
   function automatic search_t start();
     search_t s;
     s.state      = Idle;
@@ -86,7 +85,7 @@ module cal_search (
   endfunction
 
   // next state for one answer of the detector
-  function automatic search_t step(search_t r, logic early_now, logic late_now, logic enabled,
+  function automatic search_t step(search_t r, logic early_now, logic late_now,
                                    logic restarting, logic loading, logic [3:0] given_tap,
                                    logic [5:0] given_code, logic running);
     search_t n = r;
@@ -103,7 +102,7 @@ module cal_search (
     code        = r.cap | (6'b1 << r.bit_index);
     next_code   = reads_early ? code : code & ~(6'b1 << r.bit_index);
 
-    if (!enabled || restarting) begin
+    if (restarting) begin
       n = start();
     end else if (loading) begin
       n.state = Held;
@@ -197,9 +196,9 @@ module cal_search (
   // Only the fields that an answer can decide pass through it.
   search_t now, after_early, after_late, after_tie, next;
 
-  assign after_early = step(now, 1'b1, 1'b0, en, restart, load, load_tap, load_code, active);
-  assign after_late  = step(now, 1'b0, 1'b1, en, restart, load, load_tap, load_code, active);
-  assign after_tie   = step(now, 1'b0, 1'b0, en, restart, load, load_tap, load_code, active);
+  assign after_early = step(now, 1'b1, 1'b0, restart, load, load_tap, load_code, active);
+  assign after_late  = step(now, 1'b0, 1'b1, restart, load, load_tap, load_code, active);
+  assign after_tie   = step(now, 1'b0, 1'b0, restart, load, load_tap, load_code, active);
 
   assign next[Bits-1 -: Undecided] = after_tie[Bits-1 -: Undecided];
 
@@ -229,9 +228,10 @@ module cal_search (
 endmodule
 
 // Picks the next state of the search by the detector's synchronised answer: early, late, or a
-// tie when both or neither are set. Each state bit passes two of the kit's inverting
-// multiplexers, the first selected by early and the second by the tie, so the answer reaches
-// every register through two cells.
+// tie when both or neither are set. Each state bit passes two levels of the kit's inverting
+// multiplexers selected by the synchroniser's flops themselves: late picks between the tie and
+// one answer on each side, then early picks the side. No gate stands between a flop and a select,
+// and each bit reads one sample of each flop, as a tie computed from both would.
 module cal_answer #(
     parameter int Width = 1
 ) (
@@ -243,26 +243,31 @@ module cal_answer #(
     output logic [Width-1:0] next
 );
 
-  // The multiplexers are instantiated because synthesis otherwise folds the tie into a deeper
-  // tree with a fanout of twice the width on the answer, which missed setup at the slow corner.
-  logic             tie;
-  logic [Width-1:0] picked_n, after_tie_n;
-
-  assign tie         = (early == late);
-  assign after_tie_n = ~after_tie;
+  // The multiplexers are instantiated because synthesis otherwise folds the answer into a deeper
+  // tree, which missed setup at the slow corner: this path has half a clock.
+  logic [Width-1:0] if_early_n, if_not_early_n;
 
   for (genvar i = 0; i < Width; i++) begin : bits
-    sky130_fd_sc_hd__mux2i_1 pick (
-        .A0(after_late[i]),
-        .A1(after_early[i]),
-        .S (early),
-        .Y (picked_n[i])
+    // early set: early alone, or a tie when late is set too
+    sky130_fd_sc_hd__mux2i_1 with_early (
+        .A0(after_early[i]),
+        .A1(after_tie[i]),
+        .S (late),
+        .Y (if_early_n[i])
     );
 
-    sky130_fd_sc_hd__mux2i_1 last (
-        .A0(picked_n[i]),
-        .A1(after_tie_n[i]),
-        .S (tie),
+    // early clear: late alone, or a tie when late is clear too
+    sky130_fd_sc_hd__mux2i_1 without_early (
+        .A0(after_tie[i]),
+        .A1(after_late[i]),
+        .S (late),
+        .Y (if_not_early_n[i])
+    );
+
+    sky130_fd_sc_hd__mux2i_1 side (
+        .A0(if_not_early_n[i]),
+        .A1(if_early_n[i]),
+        .S (early),
         .Y (next[i])
     );
   end

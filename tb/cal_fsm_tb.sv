@@ -16,7 +16,7 @@ module cal_fsm_tb;
   localparam int ExpectIdeal = 2;  // whatever the ideal search of the model reaches
 
   // dut
-  logic       clk = 1'b0, rst_n, en = 1'b0;
+  logic       clk = 1'b0, rst_n, en;
   logic       recal = 1'b0, ovr_load = 1'b0;
   logic [1:0] ovr_tap = 2'd0;
   logic [5:0] ovr_code = 6'd0;
@@ -168,10 +168,13 @@ module cal_fsm_tb;
     endcase
   endfunction
 
-  // search clock: edges, and high pulses shorter than half a calibration clock
+  // search clock: edges, and high pulses shorter than half a calibration clock on it and on the
+  // clock that en gates. en is asynchronous, so a fall on a clock edge can cut that clock's pulse
+  // (the kit's gate latches it in the same instant); such a pulse comes with the reset of every
+  // register and is not counted.
   int      gated_edges = 0;
   int      runt_pulses = 0;
-  realtime gated_rise = 0;
+  realtime gated_rise = 0, run_rise = 0;
 
   always @(posedge dut.search_clk) begin
     gated_rise = $realtime;
@@ -180,6 +183,11 @@ module cal_fsm_tb;
 
   always @(negedge dut.search_clk)
     if ($realtime - gated_rise < CalPeriod / 2.0 - 0.01) runt_pulses++;
+
+  always @(posedge dut.run_clk) run_rise = $realtime;
+
+  always @(negedge dut.run_clk)
+    if ($realtime - run_rise < CalPeriod / 2.0 - 0.01 && en) runt_pulses++;
 
   // After done or err the setting must hold, the search clock must stay stopped and the
   // read-back must show the tap index and code in use.
@@ -297,8 +305,9 @@ module cal_fsm_tb;
   endtask
 
   initial begin
-    // reset test: every output known while and after reset
+    // reset test: every output known while and after reset, with rst_n and en low from power-up
     rst_n = 1'b0;
+    en = 1'b0;
     #2;
     count_unknown();
     wait (model.ready);
@@ -521,7 +530,7 @@ module cal_fsm_tb;
     check("en low for two clocks on the clock edge", ExpectLock, 40, release_ns);
 
     if (runt_pulses != 0) begin
-      $display("FAIL search clock: %0d high pulses shorter than half a calibration clock",
+      $display("FAIL gated clocks: %0d high pulses shorter than half a calibration clock",
                runt_pulses);
       failures++;
     end

@@ -26,7 +26,8 @@ calibrated when D = N0, that is when the replica DT1 + DF1 + DT2 + DF2 spans hal
 
 ## Results
 
-Every figure below comes from transistors with the calibration logic in d_cosim: the drawn
+Every figure below comes from transistors with the calibration logic in d_cosim (in the
+power-down bench, synthesised onto the kit's cells and simulated on transistors): the drawn
 interpolator core pi_quad from its C-only extraction, and every other block from its schematic
 (xschem leaves and SPICE parents, junction areas given, estimated wire loads between blocks, and
 an estimate of the MIM units' bottom plates), unless the row says it comes from the model. The
@@ -85,8 +86,9 @@ tap 4.
 The planted faults, each a patch that signoff applies to a copy: the 90 degree interpolator's
 enable tied high (schematic and drawn core) raises the power-down current past its limit and is
 caught by the ipd row (1103 uA); DF2 without its dummy loads moves Dt' - Dt on the line in place
-from -3.5 to -4.3 ps to -22.5 to -28.5 ps over tt, ss and ff and is caught by fine_mismatch; the logic's en synchroniser clocked by the
-gated clock fails 18 cases of the logic bench; ck90's input lines crossed in the drawn row are
+from -3.5 to -4.3 ps to -22.5 to -28.5 ps over tt, ss and ff and is caught by fine_mismatch; en left
+out of the logic's reset, so that power-down only stops its clock, fails 33 cases of the logic
+bench; ck90's input lines crossed in the drawn row are
 caught by LVS in the pi_quad configuration.
 
 At ss and 0.8 GHz the search ends on tap 1, code 4, with the residue at 0.10 of Dt/2, outside the
@@ -122,7 +124,8 @@ none was rerun on this line.
 ## Tools and commands
 
 The project needs the machine's `signoff` command (sign-off of every row of the
-specification), ngspice with XSPICE and d_cosim for Icarus, Icarus Verilog, xschem, Magic,
+specification), ngspice with XSPICE and d_cosim for Icarus, Icarus Verilog, Yosys with its
+built-in slang front end (the logic onto the kit's cells), xschem, Magic,
 netgen and KLayout (the drawn core and its DRC, LVS and extraction), the sky130A kit under
 `$PDK_ROOT`, Python 3 with numpy and pytest, and GNU make. Only a run of `signoff run` whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in
@@ -130,7 +133,7 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item s
 
 | command | what it does |
 |---|---|
-| `make all` | netlists the leaves, compiles the logic and draws pi_quad (`build/layout/pi_quad.gds`) |
+| `make all` | netlists the leaves, compiles the logic, synthesises it onto the kit's cells as a transistor netlist (`build/logic/cal_fsm.spice`) and draws pi_quad (`build/layout/pi_quad.gds`) |
 | `make sim` | builds everything and runs the top bench at typical and 0.8 GHz, printing its figures |
 | `make test` | builds everything from source, runs the pytest tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make bench-inbuf`, `make bench-dly-tune`, `make bench-pd`, `make bench-pi`, `make bench-taps` | block benches, whose results are recorded in `doc/` |
@@ -153,8 +156,8 @@ specification's ranges). CI (`.ci/run`) installs what the project uses and runs 
 | signal | direction | domain | description |
 |---|---|---|---|
 | clk_p, clk_n | in | avdd | differential input clock, 0.5 to 0.8 GHz, rail to rail |
-| en | in | avdd | macro enable; low is power-down (rails parked, keepers and detector off, one interpolator branch off) and holds the search at its start |
-| cal_clk | in | dvdd | calibration clock, 200 MHz, free-running |
+| en | in | avdd | macro enable; low is power-down (rails parked, keepers and detector off, one interpolator branch off, the calibration logic's clock stopped) and resets the calibration logic as rst_n does |
+| cal_clk | in | dvdd | calibration clock, 200 MHz, free-running; stopped inside the logic while en is low |
 | rst_n | in | dvdd | reset of the calibration logic, asserted asynchronously; its release starts a calibration |
 | cal_recal | in | dvdd | recalibration request: a rising edge reruns the search without a reset |
 | cal_ovr | in | dvdd | override strobe: a rising edge loads cal_ovr_tap and cal_ovr_code and holds them |
@@ -201,7 +204,7 @@ benches where named.
 |---|---|---|
 | schematic | inbuf, keeper, dly_stage, tap_mux, dly_fine, pi, saff (xschem, `xschem/`) | simulated at tt, ss, ff and the crossings |
 | schematic | dly_tune, pi_quad, pd, quad_core, vicinal_quad (SPICE, `spice/`) | simulated at tt, ss, ff |
-| RTL | cal_fsm and cal_search (`rtl/`), four taps, recalibration, override, read-back, clock gate | simulated in Icarus around the model and in ngspice through d_cosim |
+| RTL | cal_fsm and cal_search (`rtl/`), four taps, recalibration, override, read-back, two clock gates | simulated in Icarus around the model and in ngspice through d_cosim; synthesised onto the kit's cells and simulated on transistors in the power-down bench |
 | model | real-number model of phase error and duty cycle (`model/vq_model.sv`), parameters from block runs | built; agrees with the transistor path within 0.72 deg at tt, ss and ff (0.8 GHz) |
 | layout | pi_quad (`layout/pi_quad.tcl`, Magic) | drawn, 89.8 x 20.1 um |
 | extraction | pi_quad, C only | simulated in every bench of the whole circuit |
@@ -214,7 +217,7 @@ benches where named.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf schematics and the keeper's symbol; netlisted by make into `build/sch/` |
-| `spice/` | hand-written parents: dly_tune, pi_quad, pd, quad_core, vicinal_quad |
+| `spice/` | hand-written parents: dly_tune, pi_quad, pd, quad_core, vicinal_quad, and the d_cosim view of the calibration logic |
 | `layout/` | the Magic script of the drawn interpolator core |
 | `rtl/`, `tb/` | cal_fsm, cal_search and their Icarus bench around the model |
 | `model/` | the real-number model, its Icarus top and the parameter files of tt, ss and ff |
@@ -223,7 +226,7 @@ benches where named.
 | `vq/` | phase, duty-cycle, current, search and noise measurements (pytest tests in `tests/`) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | bench and layout records, design review, design failures |
-| `tools/` | the block-bench runner, the logic bench's command, the model's fit, the plot scripts and the CPU-time report |
+| `tools/` | the block-bench runner, the logic bench's command, the logic's transistor netlist, the model's fit, the plot scripts and the CPU-time report |
 
 ## CI
 

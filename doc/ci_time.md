@@ -265,6 +265,25 @@ less than 1 % of the run, on their own transitions, so the latches resolve. At s
 last trial (tap 1, code 0, residue 7.5 ps) reads neither early nor late, the tie named in
 `signoff/pending` under reach_in_place.
 
+## Power-down bench with the logic on transistors
+
+The power-down bench now runs the calibration logic as the kit's cells on transistors (343 to 359
+cells, about 4,000 more devices than the analog core's), because its current in power-down counts
+towards the ipd row. With d_cosim the pair of runs took 68 CPU s alone (1.4 CPU minutes in the
+CI run of 66cf317). With the logic on transistors the transient has no XSPICE device, but a
+timepoint costs about four times as much. The bench's step limit went from 100 to 500 ps, on the
+netlist of the root gate with two multiplexers a bit, at ff with the clock stopped low (ngspice's
+own analysis time of one run, by hand under signoff's start-up settings):
+
+| max step | timepoints | analysis time | ipd | istop |
+|---|---|---|---|---|
+| 100 ps | 1561 | 170 s | 18.6436 uA | 2371.04 uA |
+| 500 ps | 823 | 107 s | 18.7342 uA | 2369.79 uA |
+
+ipd moves by 0.09 uA (0.5 %), upwards, and istop by 0.05 %. The cal_clk edges and every pulse
+corner of the sources are still breakpoints of the transient. Under `signoff sim` at ff a run
+takes about 140 CPU s with the final RTL (both clock levels: 18.7338 uA, istop 2369.8 uA).
+
 ## The CI run of 66cf317
 
 `taskset -c 0,1 bash .ci/run` in a clean clone of 66cf317 (empty HOME, CI=true, nothing else

@@ -56,8 +56,8 @@ clears code bits from the top, restoring a bit whenever the replica reads early.
 | signal | direction | domain | description |
 |---|---|---|---|
 | clk_p, clk_n | in | avdd | differential input clock, 0.5 to 0.8 GHz, rail to rail |
-| en | in | avdd | enable; low is power-down |
-| cal_clk | in | dvdd | calibration clock, 200 MHz, free-running |
+| en | in | avdd | enable; low is power-down and resets the calibration logic as rst_n does |
+| cal_clk | in | dvdd | calibration clock, 200 MHz, free-running; stopped inside the logic while en is low |
 | rst_n | in | dvdd | reset of the calibration logic, asynchronous assertion; its release starts a calibration |
 | cal_recal | in | dvdd | recalibration request: a rising edge reruns the search without a reset |
 | cal_ovr | in | dvdd | override strobe: a rising edge loads cal_ovr_tap and cal_ovr_code and holds them |
@@ -81,8 +81,8 @@ seen. With the clock starting 40 ns after reset release, during the first tap te
 came 24.5 clocks after the first clock edge (top-bench variant 1, below).
 
 **Normal operation.** After cal_done no loop runs and the logic's search clock is gated off by
-the kit's clock-gate cell. Only the synchronisers of en, cal_recal and cal_ovr and the clock
-monitor stay on the free-running cal_clk.
+the kit's clock-gate cell. Only the reset synchroniser, the synchronisers of cal_recal and cal_ovr
+and the clock monitor stay on cal_clk.
 
 **Recalibration.** Raise cal_recal for at least two calibration clocks. The search reruns from
 the longest setting and cal_done drops for its duration (28.5 clocks from the request to
@@ -95,12 +95,16 @@ that setting, with cal_done and cal_err low, until en goes low, cal_recal or a r
 cal_tap and cal_code always show the setting in use, during a search as well.
 
 **Power-down and a stopped clock.** en low parks the input buffer, switches off the keepers and
-the detector, turns one branch of every interpolator off, and holds the search at its start.
-Pull en low whenever the input clock stops. With en high and the clock stopped, the 90 and 270
-degree interpolators see their inputs at opposite levels and draw contention current (2190 uA at
-ff, 1.98 V, 100 C; pwrdn bench in CI, transistors). Because en is synchronised on the free-running
-cal_clk, pulling en low after lock always resets the search, so raising it again recalibrates at
-whatever frequency the clock then has (variant 5 below).
+the detector, turns one branch of every interpolator off, stops cal_clk at the calibration
+logic's first gate and resets the logic as rst_n does. cal_clk may keep running: in power-down
+the macro then draws 18.7 uA at ff, 1.98 V and 100 C, the logic included (pwrdn bench,
+transistors, the logic synthesised onto the kit's cells). Pull en low whenever the input clock
+stops. With en high and the clock stopped, the 90 and 270 degree interpolators see their inputs
+at opposite levels and draw contention current (2370 uA at ff, 1.98 V, 100 C, with the logic
+searching; same bench). Because en low resets the logic at once, pulling it low after lock always
+resets the search, even with cal_clk stopped, so raising it again recalibrates at whatever
+frequency the clock then has (variant 5 below). A request on cal_recal or cal_ovr that is still
+high when en rises counts as a rising edge, as after a reset.
 
 ## Electrical characteristics
 
@@ -120,9 +124,9 @@ sky130_fd_sc_hd__dfxtp_1 clock pins and 20 fF. Min and max are over tt (1.8 V, 2
 | lock time | 24.5 | 27.5 | 30.5 | cal_clk cycles | CI top bench, transistors |
 | supply current, tt, 0.8 GHz (load flip-flops excluded) | | 2.76 | | mA | CI top bench, transistors |
 | supply current over corners (0.5 to 0.8 GHz) | 1.64 | | 3.89 | mA | CI top bench, transistors (max ff, 0.8 GHz) |
-| power-down current, ff, 1.98 V, 100 C, clock stopped high or low | | 16.8 | | uA | CI pwrdn bench, transistors |
-| current with en high and the clock stopped, ff | | 2192 | | uA | CI pwrdn bench, transistors |
-| calibration logic power while searching, 200 MHz | | 1.09 (slow corner) | 1.57 (fast corner) | mW | flow report (OpenROAD, routed, OpenSTA default activity), not in the supply current above |
+| power-down current, ff, 1.98 V, 100 C, clock stopped high or low, cal_clk running | | 18.7 | 20 | uA | CI pwrdn bench, transistors, the logic included |
+| current with en high and the clock stopped, ff | | 2370 | | uA | CI pwrdn bench, transistors, the logic included |
+| calibration logic power while searching, 200 MHz | | 0.91 (slow corner) | 1.30 (fast corner) | mW | flow report (OpenROAD, routed, OpenSTA default activity), not in the supply current above |
 | phase-noise floor at 100 MHz offset, 0.8 GHz | | -149.9 (tt) | -148.6 (ff) | dBc/Hz | CI noise bench, estimate from .noise (below) |
 
 Every tap takes its edges from its own rail, so the complementary-edge skews of the input buffer
@@ -173,7 +177,9 @@ delay.
 
 Each sequence ran once as a variant of the top bench at tt and 0.8 GHz (transistors with the
 logic in d_cosim; the variant record has the method). All ended locked with the top bench's
-code for the clock then running.
+code for the clock then running. They ran with the calibration logic as it was
+before en stopped its clock, which took en through a two-flop synchroniser and started the search
+on the same clock edge after en rose.
 
 | variant | relock, cal_clk cycles from the event | tap, code | phase error (deg) |
 |---|---|---|---|
@@ -275,6 +281,6 @@ DRC (KLayout and Magic) is clean and LVS matches. The rest of the macro is not d
 | capacitor banks of cap_mim_m3_1 | a switched MIM bank gives a capacitance that does not depend on the node's voltage, and the unit's spread is a known corner (1.98 to 3.46 fF) |
 | RC stage without the series resistor of the thesis' element (5.2.1): an inverter with a low-Vt pull-down drives the MIM bank directly | the resistor would make part of each stage's delay independent of the supply, but it adds about 24 ps a kohm a stage at ss, and the shortest replica at ss already sits at its 580 ps limit; a resistor-set code step would also follow the resistor and MIM corners while the fine delay follows the transistors. The supply sensitivity is cut in the drivers instead (low-Vt NMOS), and the code found at one supply holds only within a window, stated below |
 | every tap from its own rail, even taps through a NAND with their select; stage 4 stopped by a header while tap 4 is off | reading the other rail put half the input buffer's and the fine delay's complementary-edge skews into the I/Q error; the gated parts keep the 0.8 GHz current within its limit once the MIM bottom plates are counted |
-| disable switches in the interpolators | with the clock stopped and en low no branch drives against another, so power-down draws 16.8 uA at ff |
+| disable switches in the interpolators | with the clock stopped and en low no branch drives against another, so power-down draws 18.7 uA at ff, the calibration logic included |
 | a fourth stage and tap | the MIM spread makes a tap's span 3.3 times wider at ss than at ff, so three taps cannot reach from 0.5 GHz at ff to 0.8 GHz at ss without the first trial passing a whole period |
 | a clock monitor, recalibration, override and read-back | the search must not start on a missing clock, and a tester must be able to set and read the code |

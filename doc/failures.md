@@ -261,8 +261,8 @@ come from schematic simulations in ngspice (block benches under `benches/blocks/
   history of the moment the gate closed, so a search restarted with the input clock still
   stopped could see an old edge, count the clock as running, and end in err where the previous
   logic waited. A random comparison with the previous RTL (400,000 clocks) found 10,577
-  mismatched clocks, and none with the gate held open. Fix: the monitor runs on the
-  free-running clock, and the comparison then found none. The logic bench keeps the case that
+  mismatched clocks, and none with the gate held open. Fix: the monitor runs ahead of the
+  search's gate (now on the clock that only en stops), and the comparison then found none. The logic bench keeps the case that
   showed it (after lock, the input clock stopped and en low for two clocks), which ended in err
   with the monitor on the gated clock.
 - **Routing violations at the die edge.** With the stock 1 um core margin, met3 pins at the right
@@ -296,6 +296,25 @@ come from schematic simulations in ngspice (block benches under `benches/blocks/
   deck's stop time follows the event, so their transients were set to run to 2 s. They were
   stopped after 63 CPU minutes (the others took about 20). Fix: their event is the release of
   reset.
+
+- **The logic clocked on in power-down.** en passed a synchroniser on cal_clk, and the search
+  clock's gate opened while en was low, so all 48 flip-flops toggled at 200 MHz with the macro
+  off. The power-down bench had missed it because the logic ran in d_cosim, which draws no
+  current. With the RTL synthesised onto the kit's cells and simulated on transistors at ff,
+  1.98 V and 100 C, cal_clk running, the bench read 162.3 uA against 20 uA. Fix: the kit's
+  clock gate at the root passes cal_clk only while en is high, and en low resets every register
+  with rst_n. The bench reads 18.7 uA, of which the root gate's own clock input takes about
+  1.7 uA.
+- **Setup slack lost to the root gate.** With the root gate in the clock path, the half-cycle
+  path from the detector synchroniser missed setup at the slow corner by 0.3 ps after routing:
+  the synchronised early and late met in an XNOR for the tie, which then drove every bit's last
+  multiplexer through a buffer. Fix: three multiplexers a bit selected by the two flip-flops
+  themselves (late picks between the tie and an answer on each side, early picks the side),
+  which gave 0.131 ns.
+- **A reset test blind to en.** The logic bench declared en low from before time 0, so en never
+  made an edge, and with en in the reset the registers stayed unknown (21 unknown outputs at
+  each corner). In hardware en low holds the registers in reset as a level. Fix: the reset test
+  drives en low at time 0 with rst_n, as at power-up.
 
 ## Model bench
 
