@@ -164,7 +164,7 @@ specification's ranges). CI (`.ci/run`) installs what the project uses and runs 
 | cal_ovr_tap[1:0], cal_ovr_code[5:0] | in | dvdd | tap index (0 is tap 1) and code of the override, steady for four clocks after the strobe |
 | ck0, ck90, ck180, ck270 | out | avdd | quadrature clocks, each sized for four sky130_fd_sc_hd flip-flop clock pins and 20 fF |
 | cal_done | out | dvdd | calibration ended with a valid code |
-| cal_err | out | dvdd | calibration failed: clock too fast for the shortest setting, too slow for the longest, silent detector, or the input clock stopped during the search |
+| cal_err | out | dvdd | calibration failed: clock too fast for the shortest setting, too slow for the longest, silent detector, or the input clock stopped during the search. A clock above 0.8 GHz is not always flagged: at the slow corner it can end in cal_done with I and Q swapped. |
 | cal_tap[1:0], cal_code[5:0] | out | dvdd | read-back of the tap index and code in use |
 | avdd, avss | supply | | analog supply, 1.62 to 1.98 V |
 | dvdd, dvss | supply | | supply of the calibration logic and its buffers |

@@ -65,7 +65,7 @@ clears code bits from the top, restoring a bit whenever the replica reads early.
 | cal_ovr_code[5:0] | in | dvdd | code of the override |
 | ck0, ck90, ck180, ck270 | out | avdd | quadrature clocks, each for four sky130_fd_sc_hd flip-flop clock pins and 20 fF |
 | cal_done | out | dvdd | the search ended with a valid code |
-| cal_err | out | dvdd | the search failed: clock too fast for the shortest setting or too slow for the longest, silent detector, or the input clock stopped during the search |
+| cal_err | out | dvdd | the search failed: clock too fast for the shortest setting or too slow for the longest, silent detector, or the input clock stopped during the search. A clock above 0.8 GHz is not always flagged: at the slow corner it can end in cal_done with I and Q swapped. |
 | cal_tap[1:0] | out | dvdd | read-back: index of the tap in use |
 | cal_code[5:0] | out | dvdd | read-back: code in use |
 | avdd, avss | supply | | analog supply, 1.62 to 1.98 V |
@@ -176,8 +176,9 @@ delay.
 ## Start-up and control sequences on transistors
 
 Each sequence ran once as a variant of the top bench at tt and 0.8 GHz (transistors with the
-logic in d_cosim; the variant record has the method). All ended locked with the top bench's
-code for the clock then running. They ran with the calibration logic as it was
+logic in d_cosim; the variant record has the method). All ended locked for the clock then
+running. These variants ran on the previous landing's delay line, whose taps 2 and 4 read the
+other rail, and were not rerun on this one. They also ran with the calibration logic as it was
 before en stopped its clock, which took en through a two-flop synchroniser and started the search
 on the same clock edge after en rose.
 
