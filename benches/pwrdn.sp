@@ -20,8 +20,8 @@
 .options klu
 
 * parameters
-.param t_enable=60n
-.param t_stop=120n
+.param t_enable=40n
+.param t_stop=90n
 .csparam t_stop={t_stop}
 
 * supplies
@@ -47,12 +47,9 @@ ven en 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd})
 xvq clk_p clk_n en cal_clk rst_n 0 0 0 0 0 0 0 0 0 0 ck0 ck90 ck180 ck270 cal_done cal_err
 + cal_tap1 cal_tap0 cal_code5 cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 avdd 0 dvdd 0 vicinal_quad
 
-* loads on their own supply
+* loads on their own supply: the four flip-flops as one instance with m = 4, as in the top bench
 .subckt ck_load ck vload
-xf1 ck 0 0 0 vload vload q1 sky130_fd_sc_hd__dfxtp_1
-xf2 ck 0 0 0 vload vload q2 sky130_fd_sc_hd__dfxtp_1
-xf3 ck 0 0 0 vload vload q3 sky130_fd_sc_hd__dfxtp_1
-xf4 ck 0 0 0 vload vload q4 sky130_fd_sc_hd__dfxtp_1
+xf ck 0 0 0 vload vload q sky130_fd_sc_hd__dfxtp_1 m=4
 cw ck 0 20f
 .ends ck_load
 xl0 ck0 vload ck_load

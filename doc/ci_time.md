@@ -281,8 +281,23 @@ own analysis time of one run, by hand under signoff's start-up settings):
 | 500 ps | 823 | 107 s | 18.7342 uA | 2369.79 uA |
 
 ipd moves by 0.09 uA (0.5 %), upwards, and istop by 0.05 %. The cal_clk edges and every pulse
-corner of the sources are still breakpoints of the transient. Under `signoff sim` at ff a run
-takes about 140 CPU s with the final RTL (both clock levels: 18.7338 uA, istop 2369.8 uA).
+corner of the sources are still breakpoints of the transient.
+
+The first two-core CI run with the logic on transistors (a clean clone of 01ea0f5) took 120.5
+minutes and 236 CPU minutes, with every figure as in the run of 66cf317 but ipd. The power-down
+bench took 4.5 CPU minutes and its planted fault, which reruns it, 5.1. The bench was then cut
+again. en rises at 40 instead of 60 ns and the transient ends at 90 instead of 120 ns, and the
+four load flip-flops of each output are one instance with m = 4, as in the top bench. On the same
+run's netlist the same transient shows that nothing moves. ipd averages 18.7357 uA over 20 to
+40 ns and 18.7353 uA over 40 to 60 ns, and istop 2369.79 uA both 30 to 50 ns and 40 to 60 ns
+after en rises, against 2375.5 uA only 20 to 40 ns after it. Under `signoff sim` at ff, both
+clock levels:
+
+| bench | CPU s a run | ipd | istop |
+|---|---|---|---|
+| en at 60 ns, 120 ns, four load instances | 140.6, 139.5 | 18.7338 uA | 2369.8 uA |
+| en at 40 ns, 90 ns, loads with m = 4 | 91.5, 88.5 | 18.7343 uA | 2369.8 uA |
+
 
 ## The CI run of 66cf317
 
