@@ -32,7 +32,8 @@ interpolator core pi_quad from its C-only extraction, and every other block from
 (xschem leaves and SPICE parents, junction areas given, estimated wire loads between blocks, and
 an estimate of the MIM units' bottom plates), unless the row says it comes from the model. The
 figures come from one run of `.ci/run` on two cores (`taskset -c 0,1`) in a clean clone of
-commit 66cf317 (section CI). This landing's delay line reads every tap from its own rail, runs
+commit 329e6ba (section CI); apart from the power-down current they equal those of the run of
+66cf317, which had the same analog circuit. This landing's delay line reads every tap from its own rail, runs
 its pull-downs on low-Vt devices and stops the parts that its tap does not use (delay-line record
 in `doc/bench_dly_tune.md`).
 
@@ -46,7 +47,7 @@ in `doc/bench_dly_tune.md`).
 | lock_valid (code_valid) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 | met |
 | lock tap, code (printed) | | 4, 13 / 3, 2 | 3, 6 / 1, 4 | 4, 45 / 4, 0 | | |
 | idd (tt, 0.8 GHz) | <= 3 mA | - / 2.76 | | | 2.76 | met (the architecture's target of 2.7 missed, listed) |
-| ipd (ff, 1.98 V, 100 C, clock stopped high and low) | <= 20 uA | | | 16.8 | 16.8 | met |
+| ipd (ff, 1.98 V, 100 C, clock stopped high and low, cal_clk running, logic on transistors) | <= 20 uA | | | 18.7 | 18.7 | met (the architecture's target of 17 missed, listed) |
 | sigma (tt, 0.8 GHz, 30 samples) | <= 1.5 deg | - / 0.77 | | | 0.77 | met |
 | sigma_stretch | <= 1.0 deg (stretch) | - / 0.77 | | | 0.77 | met (stretch) |
 | phase_noise (estimate from .noise, transition estimate, 0.8 GHz) | <= -150 dBc/Hz (stretch) | - / -149.9 | - / -151.9 | - / -148.6 | -148.6 (ff) | missed at tt and ff (stretch, gates nothing); worse than the last landing at tt and ss, listed |
@@ -85,11 +86,16 @@ tap 4.
 
 The planted faults, each a patch that signoff applies to a copy: the 90 degree interpolator's
 enable tied high (schematic and drawn core) raises the power-down current past its limit and is
-caught by the ipd row (1103 uA); DF2 without its dummy loads moves Dt' - Dt on the line in place
-from -3.5 to -4.3 ps to -22.5 to -28.5 ps over tt, ss and ff and is caught by fine_mismatch; en left
-out of the logic's reset, so that power-down only stops its clock, fails 33 cases of the logic
-bench; ck90's input lines crossed in the drawn row are
-caught by LVS in the pi_quad configuration.
+caught by the ipd row (1105 uA); DF2 without its dummy loads moves Dt' - Dt on the line in place
+from -3.5 to -4.3 ps to -22.6 to -28.5 ps over tt, ss and ff and is caught by fine_mismatch; en
+left out of the logic's reset, so that power-down only stops its clock, fails 33 cases of the
+logic bench; ck90's input lines crossed in the drawn row are caught by LVS in the pi_quad
+configuration.
+
+In power-down en also stops cal_clk at the calibration logic's first gate and resets the logic,
+so cal_clk may keep running. With the logic synthesised onto the kit's cells and simulated on
+transistors, the macro then draws 18.7 uA at ff, 1.98 V and 100 C; before this gate the logic
+kept toggling and the same bench read 162.3 uA (logic record, design failures).
 
 At ss and 0.8 GHz the search ends on tap 1, code 4, with the residue at 0.10 of Dt/2, outside the
 detector's tie zone. The rules deck now runs the line with the extracted interpolator core, as
@@ -115,10 +121,10 @@ the two branches of each interpolator interleaved finger by finger (layout recor
 
 CPU time, one thread: every deck and command bench prints its own CPU seconds last (`cpu_s`),
 and the CI section gives each bench's total from the CI run. In that run a top run took 357 to
-496 s, a mismatch sample about 39 s, the model bench about 310 s a corner, the drift bench 230 to
-850 s a run (tt at 0.5 GHz the longest, with five lock points), the taps bench 447 s, the noise
-bench 60 to 120 s a corner, the delay-line rules deck about 305 s a corner, the fine bench about
-17 s and the flow 455 s. A top-bench variant (a make target) still runs its whole window, and
+561 s, a mismatch sample about 34 s, the model bench about 320 s a corner, the drift bench 241 to
+894 s a run (tt at 0.5 GHz the longest, with five lock points), the taps bench 504 s, the noise
+bench 90 to 169 s a corner, the delay-line rules deck 225 to 413 s a corner, the fine bench about
+26 s, the power-down bench 86 s a clock level and the flow 594 s. A top-bench variant (a make target) still runs its whole window, and
 none was rerun on this line.
 
 ## Tools and commands
@@ -191,8 +197,8 @@ benches where named.
 | lock time over corners | 24.5 | 27.5 (tt, 0.8 GHz) | 30.5 | calibration clocks |
 | I/Q phase error after calibration, over corners | | 0.85 (tt, 0.8 GHz) | 0.85 | deg |
 | supply current at 0.8 GHz, tt (load flip-flops excluded) | | 2.76 | 3 | mA |
-| power-down current, ff, 1.98 V, 100 C | | 16.8 | 20 | uA |
-| current with en high and the clock stopped, ff (no limit) | | 2192 | | uA |
+| power-down current, ff, 1.98 V, 100 C, cal_clk running, the logic included | | 18.7 | 20 | uA |
+| current with en high and the clock stopped, ff, the logic included (no limit) | | 2370 | | uA |
 | fine delay Dt on the line in place (ff, tt, ss; delay-line rules deck) | 46 | 58 | 84 | ps |
 | shortest and longest replica R(1, 0) at ss, R(4, 63) at ff_cold (rules deck, in place, extracted interpolator core) | | 606.5, 1114 | | ps |
 | detector tie zone, tt (block bench) | | 1 | | ps |
@@ -236,36 +242,43 @@ pytest tests, then `signoff run` on `signoff/crossings.toml`, `signoff/pi_quad.t
 `signoff/pending`. The nominal machine has two cores and CI stops at 120 minutes, so a run is
 budgeted at 180 CPU minutes, split by bench.
 
-`taskset -c 0,1 bash .ci/run` in a clean clone of commit 66cf317 (empty HOME, CI=true, the
-locked limits beside the clone, nothing else running on the machine) exited 0 after 98.7 minutes
-of wall time and 196.0 CPU minutes (GNU time around the run): 204 pytest tests passed, crossings
+`taskset -c 0,1 bash .ci/run` in a clean clone of commit 329e6ba (empty HOME, CI=true, the
+locked limits beside the clone, nothing else running on the machine) exited 0 after 106.1 minutes
+of wall time and 208.9 CPU minutes (GNU time around the run): 210 pytest tests passed, crossings
 ended SIGNOFF OPEN (reach_short at ss, ss_hot and ss_rc_low and overlap at the fast corners,
 both listed), pi_quad SIGNOFF PASS, vicinal_quad SIGNOFF OPEN (drift_supply_phase_error, listed),
-with all four planted faults caught. The wall time is within the 100 minutes; the CPU time misses
-the 180 minutes, listed in `signoff/pending`. The commit after it changes documents and the
-project's own rows of `signoff/pending` only. Each bench's CPU time in that run (`make
-ci-times` in the clone) against its budget and the two runs before:
+with all four planted faults caught. The run is within CI's 120 minutes but misses the 100
+minutes of wall time and the 180 CPU minutes of the budget, both listed in `signoff/pending`. The
+commit after it changes documents and the project's own rows of `signoff/pending` only. Each
+bench's CPU time in that run (`make ci-times` in the clone) against its budget and the two runs
+before:
 
-| bench | runs | budget (CPU min) | 244dbde (CPU min) | ec3d919 (CPU min) | 66cf317 (CPU min) |
+| bench | runs | budget (CPU min) | ec3d919 (CPU min) | 66cf317 (CPU min) | 329e6ba (CPU min) |
 |---|---|---|---|---|---|
-| top | 7 | 75 | 43.6 | 49.2 | 49.4 |
-| mismatch | 30 | 20 | 15.7 | 23.0 | 19.3 |
-| drift | 6 | 30 | 35.3 | 50.4 | 43.9 (over) |
-| model | 3 | 12 | 12.4 | 20.9 | 15.4 (over) |
-| planted faults | 4 | 5 | 2.4 | 2.5 | 2.2, and the layout fault's LVS |
-| taps | 1 | 38 for these together | 5.9 | 8.3 | 7.4 |
-| noise | 3 | | 3.9 | 6.1 | 4.1 |
-| delay-line rules (crossings) | 8 | | 12.7 | 36.6 | 40.8 |
-| interp (pi_quad) | 6 | | 0.9 | 1.2 | 1.7 |
-| pwrdn | 2 | | 1.2 | 1.6 | 1.4 |
+| top | 7 | 75 | 49.2 | 49.4 | 52.7 |
+| mismatch | 30 | 20 | 23.0 | 19.3 | 16.8 |
+| drift | 6 | 30 | 50.4 | 43.9 (over) | 44.8 (over) |
+| model | 3 | 12 | 20.9 | 15.4 (over) | 16.1 (over) |
+| planted faults | 4 | 5 | 2.5 | 2.2, and the layout fault's LVS | 4.9, and the layout fault's LVS |
+| taps | 1 | 38 for these together | 8.3 | 7.4 | 8.4 |
+| noise | 3 | | 6.1 | 4.1 | 5.8 |
+| delay-line rules (crossings) | 8 | | 36.6 | 40.8 | 42.7 |
+| interp (pi_quad) | 6 | | 1.2 | 1.7 | 1.0 |
+| pwrdn | 2 | | 1.6 | 1.4 | 2.9 |
 | logic | 1 | | 0.0 | 0.0 | 0.0 |
-| flow | 1 | | 5.2 | 7.4 | 7.6 |
-| fine | 3 | | 1.1 | 1.2 | 0.9 |
-| all benches | | 180 | 140.4 | 208.3 | 194.2 |
+| flow | 1 | | 7.4 | 7.6 | 9.9 |
+| fine | 3 | | 1.2 | 0.9 | 1.3 |
+| all benches | | 180 | 208.3 | 194.2 | 207.3 |
+
+The power-down bench and the fault that reruns it now simulate the calibration logic on
+transistors, which costs them 4.2 CPU minutes more than in the run of 66cf317. The other benches
+simulate what they did then and took about 5 % more in all, which is the machine's spread between
+runs: a first run of the same logic (01ea0f5, with the longer power-down bench) took 120.5
+minutes and 236 CPU minutes, with the same figures (CI time record).
 
 Since ec3d919 the drift bench's trials run without resets and halt once their edges have passed,
 the model bench reads each line point half a period earlier with the output flip-flops as their
 pin capacitance, and every bench of vicinal_quad and the rules deck run with ngspice's bypass;
 each change is shown against the old bench on the same netlist in `doc/ci_time.md`. The rules
 deck now takes the extracted interpolator core, which costs it about 4 CPU minutes. The build,
-pytest, DRC, LVS and extraction take the other 1.8 minutes.
+pytest, DRC, LVS and extraction take the other 1.6 minutes.

@@ -299,6 +299,18 @@ clock levels:
 | en at 40 ns, 90 ns, loads with m = 4 | 91.5, 88.5 | 18.7343 uA | 2369.8 uA |
 
 
+## The CI run of 329e6ba
+
+`taskset -c 0,1 bash .ci/run` in a clean clone of 329e6ba (empty HOME, CI=true, nothing else
+running) exited 0 after 106.1 minutes and 208.9 CPU minutes, with the benches at 207.3 (each in
+the README's CI table). Every row of vicinal_quad, crossings and pi_quad gave the figure of the
+run of 66cf317, to the digits that both print, except ipd (18.7343 uA) and istop (2369.81 uA),
+and every lock tap and code is the same. The planted interpolator fault read 1105 uA, the logic
+fault 33 failures. In the power-down bench's waveform at ff with the clock stopped low, the supply
+current averages 18.5 to 18.9 uA over each calibration clock from reset release to en's rise,
+with spikes of -17 to +138 uA at cal_clk's edges. The top bench's waveforms of this run were not
+read again, since its circuit and figures are those of 66cf317.
+
 ## The CI run of 66cf317
 
 `taskset -c 0,1 bash .ci/run` in a clean clone of 66cf317 (empty HOME, CI=true, nothing else

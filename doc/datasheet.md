@@ -149,7 +149,9 @@ top bench, transistors).
 
 The datasheet's plots are made by `tools/plot_datasheet.py` (`make datasheet-plots`) from the
 figures and waveforms of the two-core CI run of commit 66cf317. The electrical figures above
-come from the same run unless a row says otherwise.
+come from the same run unless a row says otherwise. The CI run of 329e6ba gave every one of them
+again, and the power-down figures (power-down current and the current with the clock stopped)
+come from that run.
 
 ## Calibration
 
