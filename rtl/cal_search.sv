@@ -231,7 +231,7 @@ endmodule
 // tie when both or neither are set. Each state bit passes two levels of the kit's inverting
 // multiplexers selected by the synchroniser's flops themselves: late picks between the tie and
 // one answer on each side, then early picks the side. No gate stands between a flop and a select,
-// and each bit reads one sample of each flop, as a tie computed from both would.
+// and a metastable flop can only turn an answer into its own reading or into a tie.
 module cal_answer #(
     parameter int Width = 1
 ) (
