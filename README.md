@@ -249,7 +249,8 @@ ended SIGNOFF OPEN (reach_short at ss, ss_hot and ss_rc_low and overlap at the f
 both listed), pi_quad SIGNOFF PASS, vicinal_quad SIGNOFF OPEN (drift_supply_phase_error, listed),
 with all four planted faults caught. The run is within CI's 120 minutes but misses the 100
 minutes of wall time and the 180 CPU minutes of the budget, both listed in `signoff/pending`. The
-commit after it changes documents and the project's own rows of `signoff/pending` only. Each
+commits after it change documents, one comment of the RTL and the project's own rows of
+`signoff/pending` only. Each
 bench's CPU time in that run (`make ci-times` in the clone) against its budget and the two runs
 before:
 
