@@ -308,8 +308,12 @@ run of 66cf317, to the digits that both print, except ipd (18.7343 uA) and istop
 and every lock tap and code is the same. The planted interpolator fault read 1105 uA, the logic
 fault 33 failures. In the power-down bench's waveform at ff with the clock stopped low, the supply
 current averages 18.5 to 18.9 uA over each calibration clock from reset release to en's rise,
-with spikes of -17 to +138 uA at cal_clk's edges. The top bench's waveforms of this run were not
-read again, since its circuit and figures are those of 66cf317.
+with spikes of -17 to +138 uA at cal_clk's edges. In the seven top runs, from cal_done plus two
+periods to the end, every output swings from no more than 0.06 V below ground to within 0.1 V of the
+supply with one rise a period, and each interpolator mix node spends 5 to 14 % of the time
+between 20 and 80 % of the supply, never more than 95 ps at a stretch, so there is no contention
+plateau. Before cal_done the detector's early and late outputs sit between 20 and 80 % for under
+0.5 % of the time, so the latches resolve (read from the run's waveforms with `vq.measure`).
 
 ## The CI run of 66cf317
 

@@ -301,16 +301,18 @@ come from schematic simulations in ngspice (block benches under `benches/blocks/
   clock's gate opened while en was low, so all 48 flip-flops toggled at 200 MHz with the macro
   off. The power-down bench had missed it because the logic ran in d_cosim, which draws no
   current. With the RTL synthesised onto the kit's cells and simulated on transistors at ff,
-  1.98 V and 100 C, cal_clk running, the bench read 162.3 uA against 20 uA. Fix: the kit's
+  1.98 V and 100 C, cal_clk running, the bench read 162.3 uA against 20 uA (`signoff sim` of the
+  pwrdn bench on e40f755, schematic blocks with pi_quad extracted). Fix: the kit's
   clock gate at the root passes cal_clk only while en is high, and en low resets every register
-  with rst_n. The bench reads 18.7 uA, of which the root gate's own clock input takes about
-  1.7 uA.
+  with rst_n. The bench reads 18.7 uA (CI run of 329e6ba), of which the root gate's own clock
+  input takes about 1.7 uA (a deck of the gate alone at ff, by hand).
 - **Setup slack lost to the root gate.** With the root gate in the clock path, the half-cycle
-  path from the detector synchroniser missed setup at the slow corner by 0.3 ps after routing:
+  path from the detector synchroniser missed setup at the slow corner by 0.3 ps after routing
+  (flow run 8 in the logic record):
   the synchronised early and late met in an XNOR for the tie, which then drove every bit's last
   multiplexer through a buffer. Fix: three multiplexers a bit selected by the two flip-flops
   themselves (late picks between the tie and an answer on each side, early picks the side),
-  which gave 0.131 ns.
+  which gave 0.131 ns (flow run 9, and the CI run of 329e6ba).
 - **A reset test blind to en.** The logic bench declared en low from before time 0, so en never
   made an edge, and with en in the reset the registers stayed unknown (21 unknown outputs at
   each corner). In hardware en low holds the registers in reset as a level. Fix: the reset test
